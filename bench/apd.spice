@@ -1,0 +1,21 @@
+* Bench avalanche photodiode, wire-bonded to the pad (outside the IP)
+.subckt apagate_bench_apd pad photon onset apd vss
+vcathode cathode vss 3
+capd apd cathode 1.2p
+lbond apd bond 1n
+rbond bond pad 0.2
+cpad pad vss 0.3p
+
+* AVALANCHE PATH
+rspread cathode spread 1k
+vsense spread switched 0
+savalanche switched apd latched vss avalanche
+.model avalanche sw vt=0.5 vh=0.2 ron=1 roff=1e12
+
+* LATCH
+* Set by a photon while the excess bias is positive, held while the avalanche carries 100 uA or more.
+blatch set vss v = ((v(photon) > 0.5 && v(cathode, apd) > 0) || (v(latched) > 0.5 && i(vsense) > 100u)) ? 1 : 0
+rlatch set latched 100
+clatch latched vss 0.1p
+eonset onset vss latched vss 1
+.ends

@@ -1,0 +1,24 @@
+apagate strong-range dead time, avalanche onset to re-armed over a sweep of clock phases
+.include sequenced.spice
+
+vstrong strong 0 {vdd}
+vphoton photon 0 0
+
+* PHOTONS
+* Windows of A start at 60 ns and of B at 160 ns, every 200 ns. Each window gets a photon 20 ns
+* and 55 ns in, both moved 1.25 ns further through the clock period in each period, and every
+* other window a second photon 9 ns after the first, which lands during or next to its re-arm
+* RST. Every photon is re-armed inside its own window.
+.include ../tests/cases/photons_deadtime_a.spice
+.include ../tests/cases/photons_deadtime_b.spice
+
+.tran 0.5n 1760n
+.control
+set num_threads=1
+save v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(onset_b) v(stop_b) v(rst_b) v(apd_b)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata events.dat onset_a stop_a rst_a apd_a onset_b stop_b rst_b apd_b
+.endc
+.end

@@ -1,0 +1,30 @@
+apagate pixel through weak, strong and weak range, with dark intervals
+.include sequenced.spice
+
+* RANGES
+* Boundaries fall at 60 ns plus whole periods of 200 ns. The strong range starts at the boundary
+* at 3260 ns and the weak range again at 6460 ns. Light falls in the first microsecond of each
+* range, and the two microseconds after it are dark.
+vstrong strong_source 0 pwl(0 0 3100n 0 3100.1n {vdd} 6300n {vdd} 6300.1n 0)
+xstrong strong_source strong logic 0 apagate_bench_buffer
+
+* PHOTONS
+* Poisson light routed to the armed diode, plus photons placed on one diode during RST, at and
+* just after each gate switch, and right after a re-arm.
+.include ../tests/cases/photons_modes_weak.spice
+.include ../tests/cases/photons_modes_strong.spice
+.include ../tests/cases/photons_modes_again.spice
+.include ../tests/cases/photons_modes_a.spice
+.include ../tests/cases/photons_modes_b.spice
+bphoton photon 0 v = v(photon_weak) + v(photon_strong) + v(photon_again)
+
+.tran 0.5n 8u
+.control
+set num_threads=1
+save v(onset_a) v(stop_a) v(rst_a) v(onset_b) v(stop_b) v(rst_b)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata events.dat onset_a stop_a rst_a onset_b stop_b rst_b
+.endc
+.end

@@ -1,0 +1,26 @@
+apagate rearm, RST to the diode settled and STOP low, with a weak-range and a strong-range RST width
+.include fixture.spice
+
+* CONTROLS
+* Both diodes are armed at 20 ns. After the photons, A gets a 10 ns RST and B a 5 ns one.
+vrst_a rst_source_a 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 120n 0 120.1n {vdd} 130n {vdd} 130.1n 0)
+vrst_b rst_source_b 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 160n 0 160.1n {vdd} 165n {vdd} 165.1n 0)
+xrst_a rst_source_a rst_a logic 0 apagate_bench_buffer
+xrst_b rst_source_b rst_b logic 0 apagate_bench_buffer
+xgate_a logic gate_a logic 0 apagate_bench_buffer
+xgate_b logic gate_b logic 0 apagate_bench_buffer
+
+* PHOTONS
+vphoton_a photon_a 0 pwl(0 0 50n 0 50.02n 1 50.22n 1 50.24n 0)
+vphoton_b photon_b 0 pwl(0 0 80n 0 80.02n 1 80.22n 1 80.24n 0)
+
+.tran 0.1n 200n
+.control
+set num_threads=1
+save v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(onset_b) v(stop_b) v(rst_b) v(apd_b)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata events.dat onset_a stop_a rst_a apd_a onset_b stop_b rst_b apd_b
+.endc
+.end

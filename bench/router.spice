@@ -1,0 +1,9 @@
+* Bench photon router: a photon counts against the diode that is armed, A first when both are
+* armed. Armed means the diode terminal within 150 mV of 0 V and STOP low. direct_a and direct_b
+* place photons on one diode whatever its state (during RST, at gate switches).
+.subckt apagate_bench_router photon direct_a direct_b apd_a stop_a apd_b stop_b photon_a photon_b vdd vss
+barmed_a armed_a vss v = (v(apd_a, vss) < 0.15 && v(stop_a, vss) < v(vdd, vss) / 2) ? 1 : 0
+barmed_b armed_b vss v = (v(apd_b, vss) < 0.15 && v(stop_b, vss) < v(vdd, vss) / 2) ? 1 : 0
+bphoton_a photon_a vss v = ((v(photon, vss) > 0.5 && v(armed_a, vss) > 0.5) || v(direct_a, vss) > 0.5) ? 1 : 0
+bphoton_b photon_b vss v = ((v(photon, vss) > 0.5 && v(armed_a, vss) < 0.5 && v(armed_b, vss) > 0.5) || v(direct_b, vss) > 0.5) ? 1 : 0
+.ends

@@ -1,0 +1,23 @@
+events.dat written by ngspice from pulse sources
+Vonset onset 0 PULSE(0 1 10n 20p 20p 100n 1u)
+Vstop stop 0 PULSE(0 1.2 12n 20p 20p 71n 1u)
+Vrst rst 0 PULSE(0 1.2 82n 20p 20p 9.98n 1u)
+Vapd apd 0 PWL(0 0 10n 0 11n 3.6 82.5n 3.6 85.5n 0)
+Ronset onset 0 1k
+Rstop stop 0 1k
+Rrst rst 0 1k
+Rapd apd 0 1k
+
+.control
+set num_threads=1
+tran 50p 120n
+let onset_a = v(onset)
+let stop_a = v(stop)
+let rst_a = v(rst)
+let apd_a = v(apd)
+set wr_singlescale
+set wr_vecnames
+wrdata events.dat time onset_a stop_a rst_a apd_a
+quit
+.endc
+.end
