@@ -21,16 +21,9 @@ aout [d_rst_a d_rst_b d_gate_a d_gate_b]
 + t_rise=100p t_fall=100p
 
 * OUTPUT DRIVERS
-xdrive_rst_a rst_a_bridge rst_a vdd vss apagate_sequencer_driver
-xdrive_rst_b rst_b_bridge rst_b vdd vss apagate_sequencer_driver
-xdrive_gate_a gate_a_bridge gate_a vdd vss apagate_sequencer_driver
-xdrive_gate_b gate_b_bridge gate_b vdd vss apagate_sequencer_driver
+xdrive_rst_a rst_a_bridge rst_a vdd vss apagate_bench_buffer
+xdrive_rst_b rst_b_bridge rst_b vdd vss apagate_bench_buffer
+xdrive_gate_a gate_a_bridge gate_a vdd vss apagate_bench_buffer
+xdrive_gate_b gate_b_bridge gate_b vdd vss apagate_bench_buffer
 
 .ends apagate_sequencer_bench
-
-.subckt apagate_sequencer_driver in out vdd vss
-xn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-.ends apagate_sequencer_driver

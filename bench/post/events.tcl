@@ -305,6 +305,12 @@ proc events::rearm {table channel vdd} {
                 break
             }
         }
+        # A later avalanche after the RST edge shows the diode was live again, so it ends this
+        # photon's dead time even when the terminal never reached the band in between.
+        set next [first_after $onset $onsets]
+        if {$next ne "" && $next > $reset && ($rearmed eq "" || $next < $rearmed)} {
+            set rearmed $next
+        }
         if {$rearmed eq ""} {
             error "channel $channel: onset at [format %.3f [ns $onset]] ns not re-armed after the RST edge at [format %.3f [ns $reset]] ns before the file ends"
         }

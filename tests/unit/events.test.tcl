@@ -391,6 +391,18 @@ test "rearm: the next onset ends the settling window early" {
     near [join [events::rearm $table a $vdd]] {10.0 13.375 3.375 26.0 27.375 3.375} 1e-6
 }
 
+test "rearm: an avalanche during the re-arm ends the first dead time" {
+    # The second photon lands at 22 ns while the terminal is still falling, and its own RST
+    # runs from 40 to 45 ns.
+    set columns [channel_a 10 12 21 20 25]
+    dict set columns onset_a [pulses 1 {{10 11} {22 23}}]
+    dict set columns stop_a [pulses $vdd {{12 21} {26 41}}]
+    dict set columns rst_a [pulses $vdd {{20 25} {40 45}}]
+    dict set columns apd_a {0 0 10 0 11 3.6 20.5 3.6 22 1.8 23 3.6 40.5 3.6 43.5 0 400 0}
+    set table [events::read [case_file rearm_during_reset $columns]]
+    near [join [events::rearm $table a $vdd]] {10.0 12.0 2.0 22.0 21.375 3.375} 1e-6
+}
+
 test "rearm: an onset with no RST after it fails" {
     set table [events::read [case_file rearm_no_rst [channel_a 10 12 21 5 8]]]
     fails {events::rearm $table a $vdd} "channel a: onset at 10.000 ns has no RST edge after it"

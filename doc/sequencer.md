@@ -67,7 +67,7 @@ mkdir -p build/rtl
 iverilog -g2012 -s apagate_sequencer -o build/rtl/apagate_sequencer.vvp rtl/apagate_sequencer.sv
 ```
 
-bench/sequencer.spice holds the bench subcircuit apagate_sequencer_bench. Its inputs pass through adc_bridge with one threshold at vdd/2, because an unknown band would hand an X edge to the clock. The d_cosim output delay of 300 ps stands for the flops' clock-to-output. The dac_bridge outputs have 100 ps edges between 0 and vdd, and each output then passes through two kit inverters (sg13_lv_nmos 1 um and sg13_lv_pmos 2 um, L = 0.13 um) powered from the bench's vdd and vss. Every XSPICE delay is set explicitly, because the defaults are 1 ns.
+bench/sequencer.spice holds the bench subcircuit apagate_sequencer_bench. Its inputs pass through adc_bridge with one threshold at vdd/2, because an unknown band would hand an X edge to the clock. The d_cosim output delay of 300 ps stands for the flops' clock-to-output. The dac_bridge outputs have 100 ps edges between 0 and vdd, and each output then passes through the bench buffer of bench/logic_driver.spice (two kit inverters) powered from the bench logic supply. Every XSPICE delay is set explicitly, because the defaults are 1 ns.
 
 ## Verification
 
