@@ -3,7 +3,7 @@ CELLS := apagate_sense apagate_comparator apagate_quench_logic apagate_level_shi
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/apagate_sequencer.vvp
 
-.PHONY: all netlists rtl cases test pixel signoff clean
+.PHONY: all netlists rtl cases test pixel offrow signoff clean
 
 all: netlists rtl
 
@@ -30,6 +30,11 @@ test: all
 
 pixel: all
 	signoff sim signoff/apagate.toml pixel_weak --corner tt
+
+# Benches that no row reads, run at the corner where they matter
+offrow: all
+	signoff sim signoff/apagate.toml level_shifter --corner slow_cold
+	signoff sim signoff/apagate.toml driver --corner slow_cold
 
 signoff: all
 	signoff run signoff/apagate.toml

@@ -4,6 +4,14 @@
 .subckt apagate_bench_router photon direct_a direct_b apd_a stop_a apd_b stop_b photon_a photon_b vdd vss
 barmed_a armed_a vss v = (v(apd_a, vss) < 0.15 && v(stop_a, vss) < v(vdd, vss) / 2) ? 1 : 0
 barmed_b armed_b vss v = (v(apd_b, vss) < 0.15 && v(stop_b, vss) < v(vdd, vss) / 2) ? 1 : 0
-bphoton_a photon_a vss v = ((v(photon, vss) > 0.5 && v(armed_a, vss) > 0.5) || v(direct_a, vss) > 0.5) ? 1 : 0
-bphoton_b photon_b vss v = ((v(photon, vss) > 0.5 && v(armed_a, vss) < 0.5 && v(armed_b, vss) > 0.5) || v(direct_b, vss) > 0.5) ? 1 : 0
+
+* The route is decided on the state from before the photon. Without the 1 ns lag, A stops being
+* armed within the photon pulse and the same photon is routed to B as well.
+rready_a armed_a ready_a 1k
+cready_a ready_a vss 1p
+rready_b armed_b ready_b 1k
+cready_b ready_b vss 1p
+
+bphoton_a photon_a vss v = ((v(photon, vss) > 0.5 && v(ready_a, vss) > 0.5) || v(direct_a, vss) > 0.5) ? 1 : 0
+bphoton_b photon_b vss v = ((v(photon, vss) > 0.5 && v(ready_a, vss) < 0.5 && v(ready_b, vss) > 0.5) || v(direct_b, vss) > 0.5) ? 1 : 0
 .ends

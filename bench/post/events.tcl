@@ -319,6 +319,28 @@ proc events::rearm {table channel vdd} {
     return $result
 }
 
+# One figure for each onset of the listed channels, and its worst, from events::rearm.
+# field 1 is the dead time and field 2 the re-arm time.
+proc events::rearm_figures {name field} {
+    lassign [settings $::argv] path vdd channels
+    set table [read $path [column_names $channels {onset stop rst apd}]]
+
+    set figures {}
+    set values {}
+    foreach channel $channels {
+        foreach record [rearm $table $channel $vdd] {
+            set value [lindex $record $field]
+            lappend figures ${name}_ns [figure $value]
+            lappend values $value
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no avalanche onset on channels $channels"
+    }
+    lappend figures ${name}_max_ns [figure [tcl::mathfunc::max {*}$values]]
+    return $figures
+}
+
 # POST SCRIPT SUPPORT
 
 # Returns {file vdd channels}
