@@ -9,8 +9,8 @@ vstrong strong_source 0 pwl(0 0 3100n 0 3100.1n {vdd} 6300n {vdd} 6300.1n 0)
 xstrong strong_source strong logic 0 apagate_bench_buffer
 
 * PHOTONS
-* Poisson light routed to the armed diode, plus photons placed on one diode during RST, at and
-* just after each gate switch, and right after a re-arm.
+* Poisson light routed to the armed diode, plus photons placed on one diode during RST, just
+* before, at and just after gate switches, and right after a re-arm.
 .include ../tests/cases/photons_modes_weak.spice
 .include ../tests/cases/photons_modes_strong.spice
 .include ../tests/cases/photons_modes_again.spice

@@ -13,4 +13,4 @@ vreset reset_source 0 pwl(0 0 35n 0 35.1n {vdd})
 xreset reset_source rst_n logic 0 apagate_bench_buffer
 
 xsequencer clk rst_n strong 0 logic logic logic stop_a stop_b rst_a rst_b gate_a gate_b logic 0 apagate_sequencer_bench
-xrouter photon direct_a direct_b apd_a stop_a apd_b stop_b photon_a photon_b vdd 0 apagate_bench_router
+xrouter photon direct_a direct_b apd_a stop_a gate_a apd_b stop_b gate_b photon_a photon_b vdd 0 apagate_bench_router
