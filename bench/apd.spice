@@ -1,4 +1,3 @@
-* Bench avalanche photodiode, wire-bonded to the pad (outside the IP)
 .subckt apagate_bench_apd pad photon onset apd vss
 vcathode cathode vss 3
 capd apd cathode 1.2p

@@ -1,5 +1,3 @@
-* Pixel fixture: supplies, bias current, both bench diodes and the STOP loads.
-* The including deck drives rst_a, rst_b, gate_a, gate_b, photon_a and photon_b.
 .include ../spice/apagate_pixel.spice
 .include apd.spice
 .include logic_driver.spice
@@ -12,6 +10,7 @@ ibias vdd ibias 2u
 
 xapd_a pad_a photon_a onset_a apd_a 0 apagate_bench_apd
 xapd_b pad_b photon_b onset_b apd_b 0 apagate_bench_apd
+* rst, gate and photon nodes come from the including deck
 xpixel pad_a pad_b stop_a stop_b rst_a rst_b gate_a gate_b ibias vdd 0 vddh apagate_pixel
 
 * STOP loads, the sequencer's input stage

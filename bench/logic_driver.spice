@@ -1,4 +1,3 @@
-* Bench logic driver: two kit inverters, so IP inputs see a real edge and source impedance
 .subckt apagate_bench_buffer in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
