@@ -12,8 +12,10 @@ savalanche switched apd latched vss avalanche
 .model avalanche sw vt=0.5 vh=0.2 ron=1 roff=1e12
 
 * LATCH
-* Set by a photon while the excess bias is positive, held while the avalanche carries 100 uA or more.
-blatch set vss v = ((v(photon) > 0.5 && v(cathode, apd) > 0) || (v(latched) > 0.5 && i(vsense) > 100u)) ? 1 : 0
+* Set by a photon while the excess bias can carry the 100 uA latching current through the
+* 1 kohm spreading resistance, held while the avalanche carries 100 uA or more. A quenched
+* diode at vddh = 3.0 V sits within millivolts of breakdown, and a photon there must not count.
+blatch set vss v = ((v(photon) > 0.5 && v(cathode, apd) > 0.1) || (v(latched) > 0.5 && i(vsense) > 100u)) ? 1 : 0
 rlatch set latched 100
 clatch latched vss 0.1p
 eonset onset vss latched vss 1

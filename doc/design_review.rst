@@ -57,8 +57,8 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
    * - R7
      - Comparator speed, offset sizing and current conflict at slow_cold.
      - medium
-     - Input pair 2 um by 0.5 um, tail 12 uA, mirror L 0.25 um. Offset sigma 7.7 mV at 1.08 V
-       and -20 C over 30 samples.
+     - Input pair 2 um by 0.5 um, tail 12 uA, mirror L 0.25 um. Offset sigma 7.73 mV at 1.08 V
+       and -20 C over 30 samples, and STOP 1.79 ns after the onset at slow_cold (signoff run).
      - stop_delay row at every corner; offset_sigma row
    * - R8
      - HV-first power-up can leave a channel quenched with STOP already high.

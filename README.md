@@ -15,7 +15,27 @@ apagate is a photon-counting pixel front end, delivered as hard IP, for a solar-
 
 Every figure below is from the schematics with estimated wire loads (no layout is drawn yet) and comes from the run named beside it. "sim BENCH CORNER" is `signoff sim signoff/apagate.toml BENCH --corner CORNER`, and "signoff run" is the whole `signoff run signoff/apagate.toml`. The model and the logic flow are not built yet, and their rows stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Avalanche to STOP (ns) | at most 3 | 1.50 | 1.79 | 1.46 |
+| Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 65.6 to 75.1 | 65.9 to 75.4 | 65.6 to 75.1 |
+| RST to diode re-armed and STOP low (ns) | at most 10 | 1.72 | 1.98 | 1.62 |
+| Dead time, strong range, worst photon (ns) | at most 20 | 15.8 | 16.1 | 15.6 |
+| Missed and extra photons, weak, strong and weak again | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| Both channels armed after start-up, either supply order | armed | armed | armed | armed |
+| Comparator tail Vds at the trip point (mV) | | 359 | 228 | 506 |
+
+| Row | Limit | Result | Condition |
+|---|---|---|---|
+| Comparator threshold offset sigma (mV) | at most 12 | 7.73 | tt, 1.08 V, -20 C, 30 fixed-seed samples |
+| Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.96 | tt, 1.08 V, -20 C, 30 samples |
+| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 51.4 | tt, 20 us Poisson, 24 photons |
+| Missed and extra photons, weak range at 1 Mcps | 0 and 0 | 0 and 0 | tt, same run |
+| HV current, same run (uA, reported only) | | 2.37 | tt |
+| Level shifter delay, rising and falling (ns) | | 0.88 and 0.24 | slow_cold, sim level_shifter |
+| Driver alone, RST to diode within 150 mV (ns) | | 1.94 | slow_cold, sim driver |
+
+The first table and the rows above the HV current come from the last whole `signoff run`. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The detection ratios, the model's agreement with the transistors and the sequencer's own bench and flow are not built yet and stand in signoff/pending.
 
 ## Commands
 
