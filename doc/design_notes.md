@@ -2,6 +2,13 @@
 
 These notes record where the design left the plan and each design failure met on the way, with its cause and fix. Figures name the run that made them. "sim BENCH CORNER" means `signoff sim signoff/apagate.toml BENCH --corner CORNER` on the schematics with estimated wire loads.
 
+## Simulation setup
+
+- Every deck runs with method gear and reltol 1e-3, set once in signoff/apagate.toml.
+- The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0. This was checked in ngspice for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, including ng = 4, so the schematics give no junction areas.
+- Estimated wire loads are plain capacitors of 1 to 5 fF in the leaf schematics, each labelled. They come out once a block is drawn and extracted.
+- The sequencer reaches the channels through dac_bridge outputs with 100 ps edges and two kit inverters each, and every bench-driven RST and GATE passes through the same buffer. The bench logic has its own supply, so the analog current is the pixel's alone.
+
 ## Departures from the plan
 
 - **STOP is also cleared by RST.** The quench logic computes STOP = raw and GATE and not RST. At the first period boundary and at a change back to the weak range, a gate rises in the same clock edge as the fixed RST, while the diode is still quenched and raw is high. Without the RST term a short STOP could appear before the precharge clears raw. With it, STOP also falls within 0.3 ns of RST (sim mc_channel tt, clear_a minus reset_a), so the sequencer never samples a stale STOP after RST.
