@@ -29,13 +29,13 @@ Every figure below is from the schematics with estimated wire loads (no layout i
 |---|---|---|---|
 | Comparator threshold offset sigma (mV) | at most 12 | 7.73 | tt, 1.08 V, -20 C, 30 fixed-seed samples |
 | Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.96 | tt, 1.08 V, -20 C, 30 samples |
-| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 51.4 | tt, 20 us Poisson, 24 photons |
+| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 51.45 | tt, 20 us Poisson, 24 photons |
 | Missed and extra photons, weak range at 1 Mcps | 0 and 0 | 0 and 0 | tt, same run |
 | HV current, same run (uA, reported only) | | 2.37 | tt |
 | Level shifter delay, rising and falling (ns) | | 0.88 and 0.24 | slow_cold, sim level_shifter |
 | Driver alone, RST to diode within 150 mV (ns) | | 1.94 | slow_cold, sim driver |
 
-The first table and the rows above the HV current come from the last whole `signoff run`. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The detection ratios, the model's agreement with the transistors and the sequencer's own bench and flow are not built yet and stand in signoff/pending.
+The first table and the rows down to the HV current come from the last whole `signoff run`, made by `bash .ci/run` in a fresh clone. The level shifter and driver rows come from the same script (`make offrow`). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The detection ratios, the model's agreement with the transistors and the sequencer's own bench and flow are not built yet and stand in signoff/pending.
 
 ## Commands
 

@@ -11,21 +11,21 @@ These notes record where the design left the plan and each design failure met on
 
 ## Departures from the plan
 
-- **STOP is also cleared by RST.** The quench logic computes STOP = raw and GATE and not RST. At the first period boundary and at a change back to the weak range, a gate rises in the same clock edge as the fixed RST, while the diode is still quenched and raw is high. Without the RST term a short STOP could appear before the precharge clears raw. With it, STOP also falls within 0.3 ns of RST (sim mc_channel tt, clear_a minus reset_a), so the sequencer never samples a stale STOP after RST.
+- **STOP is also cleared by RST.** The quench logic computes STOP = raw and GATE and not RST. At the first period boundary and at a change back to the weak range, a gate rises in the same clock edge as the fixed RST, while the diode is still quenched and raw is high. Without the RST term a short STOP could appear before the precharge clears raw. With it, STOP also falls within 0.3 ns of RST (sim mc_channel at 1.08 V and -20 C, clear_a minus reset_a), so the sequencer never samples a stale STOP after RST.
 - **The channel acts on a falling gate 3.5 ns late.** The quench logic passes GATE through a delay cell that is slow on the falling edge (3.5 ns at tt, about 0.2 ns on the rising edge), and both the forced quench and the STOP mask use the delayed gate. A photon that lands just before its channel's gate falls then still raises STOP, because its raw edge (1.3 to 2.1 ns after the onset) comes before the delayed mask. The delay was taken from a scratch run of the delay cell alone, from 2.8 ns (ff, 85 C) to 6.5 ns (ss, 85 C). The forced quench raises raw only after the level shifter, driver, sense stage and comparator have all switched, so a gate-forced quench still never gives a STOP. The rising edge is not delayed, so the gate is high well before the pre-arm RST falls.
 - **No cascode in the pbias branch.** The plan drew the bias block as a cascode mirror throughout. A cascode on the pbias branch, with its gate on vcas, made a loop, because vcas is itself fed from pbias. That loop has a zero-current state, and ngspice's operating point landed in it (see the failures below). The NMOS copy that feeds the pbias diode is now plain. The sense stage keeps its HV cascode on vcas, and the comparator tails stay plain for headroom, as planned.
 - **The fixed RST goes to the channels whose gate is high.** The plan gave both channels a fixed RST at every range change. On entry to the strong range, B's gate falls at the boundary, and an RST there would arm a diode that cannot report. B is re-armed by its own pre-arm 90 ns later.
-- **The in-window RST is half a cycle.** A photon that lands during a one-cycle in-window RST stays latched until RST falls and then needs a fresh re-arm, which gives 22 to 27 ns of dead time. With a 5 ns RST the same case gives 15.75 ns (sim deadtime tt, second photon in the window at 491.52 ns).
+- **The in-window RST is half a cycle.** A photon that lands during a one-cycle in-window RST stays latched until RST falls and then needs a fresh re-arm, which gives 22 to 27 ns of dead time. With a 5 ns RST the same case gives 15.75 ns (sim deadtime tt, second photon in the window at 491.52 ns), and the worst photon of the sweep is 16.10 ns at slow_cold (whole signoff run).
 - **The range pin is strong_range in the RTL,** because strong is a SystemVerilog keyword. The bench node keeps the name strong.
-- **The comparator tail is 12 uA,** not 10 uA, to meet the STOP delay with margin (sim stop slow_cold gives 1.77 ns on the first cut).
+- **The comparator tail is 12 uA,** not 10 uA, to meet the STOP delay with margin (1.79 ns at slow_cold in the whole signoff run).
 
 ## Failures met
 
-- **Comparator tails at 0.4 uA.** The bias block brought the bench current in on a port called ibias and gave the tails a separate nbias port that nothing drove, so nbias floated at 0.29 V. Fix: the reference diode sits on nbias, and the pixel ties its ibias port to it.
+- **Comparator tails at 0.4 uA.** An operating point of the bias block with one comparator showed the fault. The bias block brought the bench current in on a port called ibias and gave the tails a separate nbias port that nothing drove, so nbias floated at 0.29 V. Fix: the reference diode sits on nbias, and the pixel ties its ibias port to it.
 - **Sense load off after the operating point.** The pbias-to-vcas loop described above settled at zero current (pbias at 0.99 V, vcas at 0.30 V). ngspice reported failed gmin and source stepping and fell back to a transient operating point, and no STOP appeared. Fix: break the loop.
-- **STOP delay 2.6 ns at slow_cold.** The comparator's mirror node recovered slowly through 0.5 um PMOS gates, and s fell slowly through a 2 um sense input. Fix: mirror L 0.25 um, sense input 8 um, tail 12 uA. The delay fell to 1.77 ns.
+- **STOP delay 2.6 ns at slow_cold.** In a scratch run of one channel with a provisional driver, the comparator's mirror node recovered slowly through 0.5 um PMOS gates, and s fell slowly through a 2 um sense input. Fix: mirror L 0.25 um, sense input 8 um, tail 12 uA. The delay fell to 1.79 ns (whole signoff run).
 - **Re-arm dead time counted twice.** In the strong range a second photon can land while the terminal is still falling under the in-window RST. The measurement first charged the whole of the second photon's re-arm to the first photon as well, and reported 24.75 ns. The second avalanche shows that the diode was live again, so a later onset after the RST edge now ends the earlier photon's dead time. The second photon keeps its own figure (15.75 ns). A unit test holds the rule.
 - **Photons just before a gate fall were lost.** A photon 0.5 ns before A's gate fell avalanched, but raw rose after the gate had masked STOP, so no STOP came and the photon was missed (scratch run of the sequenced pixel at tt, strong range, photon at 159.5 ns). About the last 1.5 to 2 ns of every 100 ns window were blind, about 2% of strong-range light. Fix: the delayed gate described above. pixel_modes now places a photon 0.5 ns before a gate fall on each channel. The bench's photon router also follows the counting rule in the strong range now, and takes only a channel whose gate is high as armed.
 - **Each routed photon reached both diodes.** The router looked at the armed state during the 200 ps photon pulse, and A stopped being armed within the pulse, so the same photon also went to B (46 onsets for 24 photons in sim pixel_weak tt). Fix: the route is decided on the state from 1 ns before the photon.
 - **Photons on a quenched diode counted at slow_cold.** At slow_cold vddh is 3.0 V, the same as the bench cathode, so a quenched diode sits within millivolts of breakdown. The bench diode let a photon there close its switch for the 200 ps of the photon pulse, with a few microamperes that could never latch, and the matcher took that as an onset with no STOP (modes_missed 2 at slow_cold in the whole signoff run, photons at 3599 and 3699 ns during the hold before an in-window RST). Fix: the bench diode now fires only where the excess bias can carry its own 100 uA latching current through the 1 kohm spreading resistance, that is above 0.1 V, which is the same condition that holds it on.
-- **CPU time of the benches.** After RST falls, the bond wire rings against the pad and diode capacitance at about 10 GHz with little damping, and at reltol 1e-4 ngspice followed it in 5 ps steps for about 10 ns after every re-arm. reltol 1e-3 cut the points per re-arm by a factor of 3.5 with method gear. Tighter vntol or abstol made no difference.
+- **CPU time of the benches.** After RST falls, the bond wire rings against the pad and diode capacitance at about 10 GHz with little damping, and at reltol 1e-4 ngspice followed it in 5 ps steps for about 10 ns after every re-arm. reltol 1e-3 cut the points per re-arm by a factor of 3.5 with method gear, in a 100 ns cut of the holdoff bench at tt. Tighter vntol or abstol made no difference.
