@@ -25,6 +25,8 @@ xapd2_b pad2_b dark onset2_b apd2_b 0 apagate_bench_apd
 * PIXELS
 xpixel1 pad1_a pad1_b stop1_a stop1_b rst_a rst_b gate_a gate_b ibias1 vdd1 0 vddh1 apagate_pixel
 xpixel2 pad2_a pad2_b stop2_a stop2_b rst_a rst_b gate_a gate_b ibias2 vdd2 0 vddh2 apagate_pixel
+xload1_a stop1_a seen1_a logic 0 apagate_bench_buffer
+xload1_b stop1_b seen1_b logic 0 apagate_bench_buffer
 xload2_a stop2_a seen2_a logic 0 apagate_bench_buffer
 xload2_b stop2_b seen2_b logic 0 apagate_bench_buffer
 
@@ -46,10 +48,14 @@ meas tran supply find v(logic) at=490n
 let half = supply / 2
 
 * Armed: each diode terminal within 150 mV of 0 V and each STOP low, at the end of the run
-meas tran terminal1_a max v(apd1_a) from=460n to=500n
-meas tran terminal1_b max v(apd1_b) from=460n to=500n
-meas tran terminal2_a max v(apd2_a) from=460n to=500n
-meas tran terminal2_b max v(apd2_b) from=460n to=500n
+let magnitude1_a = abs(v(apd1_a))
+let magnitude1_b = abs(v(apd1_b))
+let magnitude2_a = abs(v(apd2_a))
+let magnitude2_b = abs(v(apd2_b))
+meas tran terminal1_a max magnitude1_a from=460n to=500n
+meas tran terminal1_b max magnitude1_b from=460n to=500n
+meas tran terminal2_a max magnitude2_a from=460n to=500n
+meas tran terminal2_b max magnitude2_b from=460n to=500n
 meas tran flag1_a max v(stop1_a) from=460n to=500n
 meas tran flag1_b max v(stop1_b) from=460n to=500n
 meas tran flag2_a max v(stop2_a) from=460n to=500n
