@@ -16,7 +16,7 @@ xrst_n rst rst_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * LEVEL SHIFTERS AND DRIVER
 xshift_q q quench quench_n vdd vddh 0 apagate_level_shifter
 xshift_rst rst reset reset_n vdd vddh 0 apagate_level_shifter
-xdriver quench quench_n reset reset_n pad nkeep vddh 0 apagate_quench_driver
+xdriver quench reset_n pad nkeep vddh 0 apagate_quench_driver
 
 * KEEPER BIAS
 ikeep vddh nkeep 0.5u

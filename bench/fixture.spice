@@ -1,4 +1,6 @@
 .include ../spice/apagate_pixel.spice
+.include ../build/spice/apagate_bias.spice
+.include ../build/spice/apagate_ladder.spice
 .include apd.spice
 .include logic_driver.spice
 

@@ -92,12 +92,3 @@ C {lab_pin.sym} 80 480 0 0 {name=l50 lab=raw_n}
 C {lab_pin.sym} 120 510 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 120 480 0 0 {name=l52 lab=vss}
 T {drives the quench logic} 60 530 0 0 0.18 0.18 {}
-T {WIRE LOAD} 380 370 0 0 0.3 0.3 {}
-C {capa.sym} 420 480 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 420 450 0 0 {name=l53 lab=o1}
-C {lab_pin.sym} 420 510 0 0 {name=l54 lab=vss}
-T {estimate} 380 530 0 0 0.18 0.18 {}
-C {capa.sym} 740 480 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 740 450 0 0 {name=l55 lab=o2}
-C {lab_pin.sym} 740 510 0 0 {name=l56 lab=vss}
-T {estimate} 700 530 0 0 0.18 0.18 {}

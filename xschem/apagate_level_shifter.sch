@@ -62,21 +62,8 @@ C {lab_pin.sym} 1040 0 0 0 {name=l30 lab=out_n}
 C {lab_pin.sym} 1080 30 0 0 {name=l31 lab=out}
 C {lab_pin.sym} 1080 0 0 0 {name=l32 lab=vddh}
 T {55 uA at slow_cold, weak enough for the pull-down to win} 1020 50 0 0 0.18 0.18 {}
-T {WIRE LOAD} 60 150 0 0 0.3 0.3 {}
 T {Estimated wire loads, removed once the block is drawn.} 60 180 0 0 0.18 0.18 {}
-C {capa.sym} 100 260 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 100 230 0 0 {name=l33 lab=in_n}
-C {lab_pin.sym} 100 290 0 0 {name=l34 lab=vss}
 T {in_n route} 60 310 0 0 0.18 0.18 {}
-C {capa.sym} 420 260 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 420 230 0 0 {name=l35 lab=in_d}
-C {lab_pin.sym} 420 290 0 0 {name=l36 lab=vss}
 T {in_d route} 380 310 0 0 0.18 0.18 {}
-C {capa.sym} 740 260 0 0 {name=CW3 m=1 value=3f}
-C {lab_pin.sym} 740 230 0 0 {name=l37 lab=out}
-C {lab_pin.sym} 740 290 0 0 {name=l38 lab=vss}
 T {out route to the driver} 700 310 0 0 0.18 0.18 {}
-C {capa.sym} 1060 260 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 1060 230 0 0 {name=l39 lab=out_n}
-C {lab_pin.sym} 1060 290 0 0 {name=l40 lab=vss}
 T {out_n route to the driver} 1020 310 0 0 0.18 0.18 {}

@@ -5,14 +5,11 @@ V {}
 S {}
 E {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=quench}
-C {ipin.sym} -200 -360 0 0 {name=p2 lab=quench_n}
-C {ipin.sym} -200 -320 0 0 {name=p3 lab=reset}
 C {ipin.sym} -200 -280 0 0 {name=p4 lab=reset_n}
 C {iopin.sym} -200 -240 0 0 {name=p5 lab=pad}
 C {ipin.sym} -200 -200 0 0 {name=p6 lab=nkeep}
 C {iopin.sym} -200 -160 0 0 {name=p7 lab=vddh}
 C {iopin.sym} -200 -120 0 0 {name=p8 lab=vss}
-T {quench_n and reset stay open. Each chain starts from the output that falls first when RST rises.} -240 -80 0 0 0.18 0.18 {}
 T {QUENCH GATE DRIVE} 60 -410 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=M1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vddh}
@@ -109,17 +106,7 @@ C {lab_pin.sym} 720 280 0 0 {name=l58 lab=nkeep}
 C {lab_pin.sym} 760 310 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 760 280 0 0 {name=l60 lab=vss}
 T {one fifth of the 1.5u/2u bias diode, about 0.1 uA} 700 330 0 0 0.18 0.18 {}
-T {WIRE LOAD} 1020 170 0 0 0.3 0.3 {}
 T {Estimated wire loads, removed once the block is drawn.} 1020 200 0 0 0.18 0.18 {}
-C {capa.sym} 1060 280 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 1060 250 0 0 {name=l61 lab=pad}
-C {lab_pin.sym} 1060 310 0 0 {name=l62 lab=vss}
 T {pad route} 1020 330 0 0 0.18 0.18 {}
-C {capa.sym} 1380 280 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 1380 250 0 0 {name=l63 lab=gate_p}
-C {lab_pin.sym} 1380 310 0 0 {name=l64 lab=vss}
 T {route to M13} 1340 330 0 0 0.18 0.18 {}
-C {capa.sym} 1700 280 0 0 {name=CW3 m=1 value=3f}
-C {lab_pin.sym} 1700 250 0 0 {name=l65 lab=gate_n}
-C {lab_pin.sym} 1700 310 0 0 {name=l66 lab=vss}
 T {route to M14} 1660 330 0 0 0.18 0.18 {}

@@ -16,12 +16,6 @@ T {@name} -70 -85 0 0 0.25 0.25 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=quench dir=in}
 L 4 -100 -40 -80 -40 {}
 T {quench} -75 -46 0 0 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=quench_n dir=in}
-L 4 -100 -20 -80 -20 {}
-T {quench_n} -75 -26 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=reset dir=in}
-L 4 -100 0 -80 0 {}
-T {reset} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=reset_n dir=in}
 L 4 -100 20 -80 20 {}
 T {reset_n} -75 14 0 0 0.2 0.2 {}

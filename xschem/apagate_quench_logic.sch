@@ -166,8 +166,3 @@ C {lab_pin.sym} 80 1260 0 0 {name=l96 lab=sn}
 C {lab_pin.sym} 120 1290 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 120 1260 0 0 {name=l98 lab=vss}
 T {drives the route to the sequencer} 60 1310 0 0 0.18 0.18 {}
-T {WIRE LOAD} 380 1150 0 0 0.3 0.3 {}
-C {capa.sym} 420 1260 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 420 1230 0 0 {name=l99 lab=stop}
-C {lab_pin.sym} 420 1290 0 0 {name=l100 lab=vss}
-T {estimate, route to the sequencer} 380 1310 0 0 0.18 0.18 {}

@@ -25,20 +25,20 @@ C {lab_pin.sym} 440 -270 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 440 -300 0 0 {name=l8 lab=vss}
 T {keeps the D step off s} 380 -250 0 0 0.18 0.18 {}
 T {LOAD AND PRECHARGE} 700 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MLOAD l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=MLOAD1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -330 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 720 -300 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 760 -270 0 0 {name=l11 lab=s}
 C {lab_pin.sym} 760 -300 0 0 {name=l12 lab=vdd}
-T {2 uA, matched to the pbias diode} 700 -250 0 0 0.18 0.18 {}
+T {two halves of 2 uA, interleaved in the layout} 700 -250 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -120 0 0 {name=MLOAD2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -150 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 720 -120 0 0 {name=l18 lab=pbias}
+C {lab_pin.sym} 760 -90 0 0 {name=l19 lab=s}
+C {lab_pin.sym} 760 -120 0 0 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -300 0 0 {name=MPRE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -330 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1040 -300 0 0 {name=l14 lab=rst_n}
 C {lab_pin.sym} 1080 -270 0 0 {name=l15 lab=s}
 C {lab_pin.sym} 1080 -300 0 0 {name=l16 lab=vdd}
 T {restores s within RST, not in 10 ns at 2 uA} 1020 -250 0 0 0.18 0.18 {}
-T {WIRE LOAD} 60 -150 0 0 0.3 0.3 {}
-C {capa.sym} 100 -40 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 100 -70 0 0 {name=l17 lab=s}
-C {lab_pin.sym} 100 -10 0 0 {name=l18 lab=vss}
-T {estimate, s to the comparator input} 60 10 0 0 0.18 0.18 {}
