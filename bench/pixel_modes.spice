@@ -10,7 +10,8 @@ xstrong strong_source strong logic 0 apagate_bench_buffer
 
 * PHOTONS
 * Poisson light routed to the armed diode, plus photons placed on one diode during RST, just
-* before, at and just after gate switches, and right after a re-arm.
+* before, at and just after gate switches, during the last in-window RST of a window, and right
+* after a re-arm.
 .include ../tests/cases/photons_modes_weak.spice
 .include ../tests/cases/photons_modes_strong.spice
 .include ../tests/cases/photons_modes_again.spice

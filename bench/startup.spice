@@ -15,12 +15,16 @@ vdd_second vdd2 0 pwl(0 0 120n 0 170n {vdd})
 ibias1 vdd1 ibias1 2u
 ibias2 vdd2 ibias2 2u
 
-* DIODES, NO LIGHT
-vdark dark 0 0
-xapd1_a pad1_a dark onset1_a apd1_a 0 apagate_bench_apd
-xapd1_b pad1_b dark onset1_b apd1_b 0 apagate_bench_apd
-xapd2_a pad2_a dark onset2_a apd2_a 0 apagate_bench_apd
-xapd2_b pad2_b dark onset2_b apd2_b 0 apagate_bench_apd
+* DIODES
+* After the reset, one photon on each A diode at 400 ns and on each B diode at 430 ns. Pixel 2
+* shares the RST lines, so it is re-armed by pixel 1's hold-off. A bias stuck at zero current
+* still arms D and precharges s, so only a detection shows that the pixel started.
+vphoton_a photon_a 0 pwl(0 0 400n 0 400.02n 1 400.22n 1 400.24n 0)
+vphoton_b photon_b 0 pwl(0 0 430n 0 430.02n 1 430.22n 1 430.24n 0)
+xapd1_a pad1_a photon_a onset1_a apd1_a 0 apagate_bench_apd
+xapd1_b pad1_b photon_b onset1_b apd1_b 0 apagate_bench_apd
+xapd2_a pad2_a photon_a onset2_a apd2_a 0 apagate_bench_apd
+xapd2_b pad2_b photon_b onset2_b apd2_b 0 apagate_bench_apd
 
 * PIXELS
 xpixel1 pad1_a pad1_b stop1_a stop1_b rst_a rst_b gate_a gate_b ibias1 vdd1 0 vddh1 apagate_pixel
@@ -39,30 +43,88 @@ xreset reset_source rst_n logic 0 apagate_bench_buffer
 vstrong strong 0 0
 xsequencer clk rst_n strong 0 logic logic logic stop1_a stop1_b rst_a rst_b gate_a gate_b logic 0 apagate_sequencer_bench
 
-.tran 0.5n 500n
+.tran 0.5n 600n
 .control
 set num_threads=1
 save v(logic) v(stop1_a) v(stop1_b) v(stop2_a) v(stop2_b) v(apd1_a) v(apd1_b) v(apd2_a) v(apd2_b)
++ v(onset1_a) v(onset1_b) v(onset2_a) v(onset2_b)
++ @n.xpixel1.xbias.xmref.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmref.nsg13_lv_nmos[ids]
++ @n.xpixel1.xbias.xmnp.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmnp.nsg13_lv_nmos[ids]
++ @n.xpixel1.xbias.xmnc.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmnc.nsg13_lv_nmos[ids]
++ @n.xpixel1.xbias.xmnn.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmnn.nsg13_lv_nmos[ids]
++ @n.xpixel1.xbias.xmlc.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmlc.nsg13_lv_nmos[ids]
++ @n.xpixel1.xbias.xmhk.nsg13_hv_nmos[ids] @n.xpixel2.xbias.xmhk.nsg13_hv_nmos[ids]
 run
-meas tran supply find v(logic) at=490n
+meas tran supply find v(logic) at=590n
 let half = supply / 2
 
-* Armed: each diode terminal within 150 mV of 0 V and each STOP low, at the end of the run
+* BIAS BRANCHES
+* Each branch, after both supply orders, must carry at least half of its nominal current:
+* reference and pbias 2 uA, cascode-gate pair and vcas 1 uA, keeper gate 0.5 uA.
+let branches = 1
+let ref_1 = @n.xpixel1.xbias.xmref.nsg13_lv_nmos[ids]
+let pbias_1 = @n.xpixel1.xbias.xmnp.nsg13_lv_nmos[ids]
+let cascode_1 = @n.xpixel1.xbias.xmnc.nsg13_lv_nmos[ids]
+let ncas_1 = @n.xpixel1.xbias.xmnn.nsg13_lv_nmos[ids]
+let vcas_1 = @n.xpixel1.xbias.xmlc.nsg13_lv_nmos[ids]
+let keeper_1 = @n.xpixel1.xbias.xmhk.nsg13_hv_nmos[ids]
+let ref_2 = @n.xpixel2.xbias.xmref.nsg13_lv_nmos[ids]
+let pbias_2 = @n.xpixel2.xbias.xmnp.nsg13_lv_nmos[ids]
+let cascode_2 = @n.xpixel2.xbias.xmnc.nsg13_lv_nmos[ids]
+let ncas_2 = @n.xpixel2.xbias.xmnn.nsg13_lv_nmos[ids]
+let vcas_2 = @n.xpixel2.xbias.xmlc.nsg13_lv_nmos[ids]
+let keeper_2 = @n.xpixel2.xbias.xmhk.nsg13_hv_nmos[ids]
+foreach pixel 1 2
+  meas tran ref avg ref_$pixel from=350n to=390n
+  meas tran pbias avg pbias_$pixel from=350n to=390n
+  meas tran cascode avg cascode_$pixel from=350n to=390n
+  meas tran ncas avg ncas_$pixel from=350n to=390n
+  meas tran vcas avg vcas_$pixel from=350n to=390n
+  meas tran keeper avg keeper_$pixel from=350n to=390n
+  let branch_ref_ua = ref * 1e6
+  let branch_pbias_ua = pbias * 1e6
+  let branch_cascode_ua = cascode * 1e6
+  let branch_ncas_ua = ncas * 1e6
+  let branch_vcas_ua = vcas * 1e6
+  let branch_keeper_ua = keeper * 1e6
+  print branch_ref_ua branch_pbias_ua branch_cascode_ua branch_ncas_ua branch_vcas_ua branch_keeper_ua
+  let branches = branches * (branch_ref_ua ge 1) * (branch_pbias_ua ge 1) * (branch_cascode_ua ge 0.5)
+  let branches = branches * (branch_ncas_ua ge 0.5) * (branch_vcas_ua ge 0.5) * (branch_keeper_ua ge 0.25)
+end
+
+* DETECTION
+* Each photon must fire its diode and draw STOP within 5 ns.
+meas tran fired1_a max v(onset1_a) from=399n to=402n
+meas tran fired1_b max v(onset1_b) from=429n to=432n
+meas tran fired2_a max v(onset2_a) from=399n to=402n
+meas tran fired2_b max v(onset2_b) from=429n to=432n
+meas tran seen1_a max v(stop1_a) from=400n to=405n
+meas tran seen1_b max v(stop1_b) from=430n to=435n
+meas tran seen2_a max v(stop2_a) from=400n to=405n
+meas tran seen2_b max v(stop2_b) from=430n to=435n
+let fired = min(min(fired1_a, fired1_b), min(fired2_a, fired2_b))
+let seen = min(min(seen1_a, seen1_b), min(seen2_a, seen2_b))
+let detected = (fired gt 0.5) * (seen gt half)
+
+* RE-ARMED
+* Each diode terminal within 150 mV of 0 V and each STOP low, after the hold-off and RST
 let magnitude1_a = abs(v(apd1_a))
 let magnitude1_b = abs(v(apd1_b))
 let magnitude2_a = abs(v(apd2_a))
 let magnitude2_b = abs(v(apd2_b))
-meas tran terminal1_a max magnitude1_a from=460n to=500n
-meas tran terminal1_b max magnitude1_b from=460n to=500n
-meas tran terminal2_a max magnitude2_a from=460n to=500n
-meas tran terminal2_b max magnitude2_b from=460n to=500n
-meas tran flag1_a max v(stop1_a) from=460n to=500n
-meas tran flag1_b max v(stop1_b) from=460n to=500n
-meas tran flag2_a max v(stop2_a) from=460n to=500n
-meas tran flag2_b max v(stop2_b) from=460n to=500n
+meas tran terminal1_a max magnitude1_a from=560n to=600n
+meas tran terminal1_b max magnitude1_b from=560n to=600n
+meas tran terminal2_a max magnitude2_a from=560n to=600n
+meas tran terminal2_b max magnitude2_b from=560n to=600n
+meas tran flag1_a max v(stop1_a) from=560n to=600n
+meas tran flag1_b max v(stop1_b) from=560n to=600n
+meas tran flag2_a max v(stop2_a) from=560n to=600n
+meas tran flag2_b max v(stop2_b) from=560n to=600n
 let terminal = max(max(terminal1_a, terminal1_b), max(terminal2_a, terminal2_b))
 let flag = max(max(flag1_a, flag1_b), max(flag2_a, flag2_b))
-let armed = (terminal lt 0.15) * (flag lt half)
-print terminal flag armed
+let rearmed = (terminal lt 0.15) * (flag lt half)
+
+let armed = branches * detected * rearmed
+print terminal flag fired seen branches detected rearmed armed
 .endc
 .end

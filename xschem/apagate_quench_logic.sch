@@ -13,12 +13,12 @@ C {opin.sym} -200 -200 0 0 {name=p6 lab=rst_n}
 C {iopin.sym} -200 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 -120 0 0 {name=p8 lab=vss}
 T {GATE FALL DELAY} 60 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M21 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M21 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=late_n}
 C {lab_pin.sym} 120 -300 0 0 {name=l4 lab=vdd}
-T {weak pull-up, sets the 3.5 ns fall delay with xc1} 60 -250 0 0 0.18 0.18 {}
+T {weak pull-up, with C1 holds a falling gate 4 to 9 ns, over 1 ns past the STOP of a photon under RST} 60 -250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -300 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -330 0 0 {name=l5 lab=late_n}
 C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=gate}
