@@ -59,8 +59,9 @@ meas tran supply find v(logic) at=590n
 let half = supply / 2
 
 * BIAS BRANCHES
-* Each branch, after both supply orders, must carry at least half of its nominal current:
-* reference and pbias 2 uA, cascode-gate pair and vcas 1 uA, keeper gate 0.5 uA.
+* Each branch, after both supply orders, must carry from half to twice its nominal current:
+* reference and pbias 2 uA, cascode-gate pair and vcas 1 uA, keeper gate 0.5 uA. The upper
+* bound catches a bias loop that settled at a runaway current in place of a dead one.
 let branches = 1
 let ref_1 = @n.xpixel1.xbias.xmref.nsg13_lv_nmos[ids]
 let pbias_1 = @n.xpixel1.xbias.xmnp.nsg13_lv_nmos[ids]
@@ -88,8 +89,12 @@ foreach pixel 1 2
   let branch_vcas_ua = vcas * 1e6
   let branch_keeper_ua = keeper * 1e6
   print branch_ref_ua branch_pbias_ua branch_cascode_ua branch_ncas_ua branch_vcas_ua branch_keeper_ua
-  let branches = branches * (branch_ref_ua ge 1) * (branch_pbias_ua ge 1) * (branch_cascode_ua ge 0.5)
-  let branches = branches * (branch_ncas_ua ge 0.5) * (branch_vcas_ua ge 0.5) * (branch_keeper_ua ge 0.25)
+  let branches = branches * (branch_ref_ua ge 1) * (branch_ref_ua le 4)
+  let branches = branches * (branch_pbias_ua ge 1) * (branch_pbias_ua le 4)
+  let branches = branches * (branch_cascode_ua ge 0.5) * (branch_cascode_ua le 2)
+  let branches = branches * (branch_ncas_ua ge 0.5) * (branch_ncas_ua le 2)
+  let branches = branches * (branch_vcas_ua ge 0.5) * (branch_vcas_ua le 2)
+  let branches = branches * (branch_keeper_ua ge 0.25) * (branch_keeper_ua le 1)
 end
 
 * DETECTION

@@ -96,3 +96,71 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
      - Not built yet. The model bench must compare dead time in both ranges, with the same
        photon times and clock phases, and report the larger absolute error as dead_err_pct.
      - model_dead_time row (pending, model not built)
+   * - R14
+     - The pixel's mirror is no longer a cascode mirror. The pbias cascode, biased from vcas
+       that pbias itself fed, had a zero-current state, so the first cut copied ibias through
+       plain mirrors.
+     - medium
+     - The reference and the pbias copy are NMOS cascode pairs (wide-swing, cascode gate ncas).
+       ncas and vcas come from their own branch, an NMOS copy of nbias into a PMOS diode (pc),
+       never from pbias, so no loop through the mirror remains. The comparator tails stay
+       plain for headroom.
+     - startup row: every bias branch current printed and floored at half its nominal value,
+       at every corner after both supply orders; planted fault bias_cascode_loop
+   * - R15
+     - Every leaf schematic was a grid of devices joined only by net labels, so pairs, mirrors
+       and latches could not be seen.
+     - medium
+     - Each leaf is drawn as a designer reads it, signal left to right, supplies top and bottom,
+       pairs drawn as pairs, wires for local nets.
+     - sorted device lines of each leaf netlist compared before and after the redraw
+   * - R16
+     - The driver carried two inputs (quench_n, reset) that nothing inside it used.
+     - low
+     - Both ports dropped before the channel was drawn.
+     - LVS of the drawn channel
+   * - R17
+     - The start-up row passed a pixel whose bias never started, because the fixed RST arms D
+       and precharges s, which then float.
+     - medium
+     - After the supplies ramp and the reset, one photon on each diode of both pixels must fire,
+       draw STOP within 5 ns and be re-armed, besides the branch floors of R14.
+     - startup row at every corner, both supply orders
+   * - R18
+     - A photon during the last in-window RST of a strong window raises STOP after RST falls,
+       while the delayed gate could fall first (margin 0.1 to 0.5 ns at fast_hot), and a photon
+       0.5 to 0.7 ns after a gate fall races the same edge.
+     - medium
+     - The delay cell's pull-up is 1.5 um long in place of 1 um. At ff, 1.32 V and 85 C the
+       delayed gate now falls 4.08 ns after the gate, against 1.75 ns from RST falling to STOP
+       for a photon under RST (scratch run of one pixel, schematic).
+     - pixel_modes photons during the last in-window RST of a window and 0.7 ns after a gate
+       fall, on each channel, at every corner; gate_fall bench at the crossings
+   * - R19
+     - A fixed RST at a range change can cut an avalanche in flight, and the photon raises STOP
+       twice.
+     - low to medium
+     - Not changed yet. The sequencer change and light across both range changes come with the
+       sequencer's own bench.
+     - pixel_modes and seq_bench (pending)
+   * - R20
+     - The model's dead time misses the clock-to-channel delay of RST, and its error jumps at
+       sampling edges.
+     - high
+     - Not built yet. The model takes the clock-to-channel delay and the STOP delay per range from
+       the transistors at each corner, with at least 20 clock phases per half cycle.
+     - model_dead_time row (pending, model not built)
+   * - R21
+     - The CI budget was underestimated, and the model with its fault could push CI past 30
+       minutes.
+     - high
+     - The extraction's slowdown was measured on pixel_weak before every row moved to the
+       extracted channel (doc/design_notes.md). Faults aim at short benches (startup, and the
+       drawn channel's own checks).
+     - CI wall time printed by .ci/run
+   * - R22
+     - The quench level shifter's output dips to -0.36 V for about 0.3 ns at fast_hot.
+     - low
+     - No change. The layout keeps the shifter's drain diffusion away from the sense input, and
+       the crossings print the minimum.
+     - shifter_floor bench at the crossings, doc/corners.md
