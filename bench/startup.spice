@@ -52,7 +52,7 @@ save v(logic) v(stop1_a) v(stop1_b) v(stop2_a) v(stop2_b) v(apd1_a) v(apd1_b) v(
 + @n.xpixel1.xbias.xmnp.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmnp.nsg13_lv_nmos[ids]
 + @n.xpixel1.xbias.xmnc.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmnc.nsg13_lv_nmos[ids]
 + @n.xpixel1.xbias.xmnn.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmnn.nsg13_lv_nmos[ids]
-+ @n.xpixel1.xbias.xmlc.nsg13_lv_nmos[ids] @n.xpixel2.xbias.xmlc.nsg13_lv_nmos[ids]
++ @n.xpixel1.xbias.xmhc.nsg13_hv_nmos[ids] @n.xpixel2.xbias.xmhc.nsg13_hv_nmos[ids]
 + @n.xpixel1.xbias.xmhk.nsg13_hv_nmos[ids] @n.xpixel2.xbias.xmhk.nsg13_hv_nmos[ids]
 run
 meas tran supply find v(logic) at=590n
@@ -67,13 +67,13 @@ let ref_1 = @n.xpixel1.xbias.xmref.nsg13_lv_nmos[ids]
 let pbias_1 = @n.xpixel1.xbias.xmnp.nsg13_lv_nmos[ids]
 let cascode_1 = @n.xpixel1.xbias.xmnc.nsg13_lv_nmos[ids]
 let ncas_1 = @n.xpixel1.xbias.xmnn.nsg13_lv_nmos[ids]
-let vcas_1 = @n.xpixel1.xbias.xmlc.nsg13_lv_nmos[ids]
+let vcas_1 = @n.xpixel1.xbias.xmhc.nsg13_hv_nmos[ids]
 let keeper_1 = @n.xpixel1.xbias.xmhk.nsg13_hv_nmos[ids]
 let ref_2 = @n.xpixel2.xbias.xmref.nsg13_lv_nmos[ids]
 let pbias_2 = @n.xpixel2.xbias.xmnp.nsg13_lv_nmos[ids]
 let cascode_2 = @n.xpixel2.xbias.xmnc.nsg13_lv_nmos[ids]
 let ncas_2 = @n.xpixel2.xbias.xmnn.nsg13_lv_nmos[ids]
-let vcas_2 = @n.xpixel2.xbias.xmlc.nsg13_lv_nmos[ids]
+let vcas_2 = @n.xpixel2.xbias.xmhc.nsg13_hv_nmos[ids]
 let keeper_2 = @n.xpixel2.xbias.xmhk.nsg13_hv_nmos[ids]
 foreach pixel 1 2
   meas tran ref avg ref_$pixel from=350n to=390n

@@ -16,14 +16,14 @@ vphoton_b photon_b 0 pwl(0 0 80n 0 80.02n 1 80.22n 1 80.24n 0)
 .tran 0.1n 110n
 .control
 set num_threads=1
-save v(vdd) v(onset_a) v(onset_b) v(stop_a) v(stop_b) v(xpixel.vth) v(xpixel.xa.s) v(xpixel.xb.s) v(xpixel.xa.xcomparator.tail) v(xpixel.xb.xcomparator.tail)
+save v(vdd) v(onset_a) v(onset_b) v(stop_a) v(stop_b) v(xpixel.vth) v(xpixel.xa.s) v(xpixel.xb.s) v(xpixel.xa.xcomparator_tail) v(xpixel.xb.xcomparator_tail)
 run
 meas tran supply find v(vdd) at=10n
 let half = supply / 2
 meas tran delay_a trig v(onset_a) val=0.5 rise=1 targ v(stop_a) val=$&half rise=1
 meas tran delay_b trig v(onset_b) val=0.5 rise=1 targ v(stop_b) val=$&half rise=1
-meas tran tail_a find v(xpixel.xa.xcomparator.tail) when v(xpixel.xa.s)=v(xpixel.vth) fall=1
-meas tran tail_b find v(xpixel.xb.xcomparator.tail) when v(xpixel.xb.s)=v(xpixel.vth) fall=1
+meas tran tail_a find v(xpixel.xa.xcomparator_tail) when v(xpixel.xa.s)=v(xpixel.vth) fall=1
+meas tran tail_b find v(xpixel.xb.xcomparator_tail) when v(xpixel.xb.s)=v(xpixel.vth) fall=1
 let delay_ns = delay_a * 1e9
 print delay_ns
 let delay_ns = delay_b * 1e9

@@ -81,20 +81,13 @@ C {lab_pin.sym} 820 -330 2 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 780 -330 0 0 {name=l20 lab=pc}
 N 820 -300 820 -130 {lab=vcas}
 N 820 -150 1180 -150 {lab=vcas}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MHC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=MHC l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 820 -70 820 140 {lab=vss}
 N 780 -100 760 -100 {lab=vcas}
 N 760 -100 760 -150 {lab=vcas}
 N 760 -150 820 -150 {lab=vcas}
 C {lab_pin.sym} 820 -100 2 0 {name=l21 lab=vss}
-N 820 -70 820 10 {lab=vl}
-C {lab_wire.sym} 820 -30 0 0 {name=l22 lab=vl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 40 0 0 {name=MLC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 780 40 760 40 {lab=vl}
-N 760 40 760 -20 {lab=vl}
-N 760 -20 820 -20 {lab=vl}
-C {lab_pin.sym} 820 40 2 0 {name=l23 lab=vss}
-N 820 70 820 140 {lab=vss}
-T {HV plus LV Vgs keeps the sense input in saturation} 840 80 0 0 0.18 0.18 {}
+T {narrow long HV diode, about 0.15 V above the cascode's Vgs, leaves vdd - vcas of 0.14 V at ss, 1.08 V} 840 -40 0 0 0.18 0.18 {}
 T {KEEPER GATE} 980 -470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -330 0 0 {name=MPK l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 -400 1020 -360 {lab=vdd}
