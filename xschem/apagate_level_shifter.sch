@@ -4,66 +4,105 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -400 0 0 {name=p1 lab=in}
-C {opin.sym} -200 -360 0 0 {name=p2 lab=out}
-C {opin.sym} -200 -320 0 0 {name=p3 lab=out_n}
-C {iopin.sym} -200 -280 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 -240 0 0 {name=p5 lab=vddh}
-C {iopin.sym} -200 -200 0 0 {name=p6 lab=vss}
-T {INPUT BUFFER} 60 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=in_n}
-C {lab_pin.sym} 120 -300 0 0 {name=l4 lab=vdd}
-T {drives a 20u pull-down and M3, M4} 60 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -300 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -330 0 0 {name=l5 lab=in_n}
-C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 440 -270 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 440 -300 0 0 {name=l8 lab=vss}
-T {drives a 20u pull-down and M3, M4} 380 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -300 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -330 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 720 -300 0 0 {name=l10 lab=in_n}
-C {lab_pin.sym} 760 -270 0 0 {name=l11 lab=in_d}
-C {lab_pin.sym} 760 -300 0 0 {name=l12 lab=vdd}
-T {drives a 20u pull-down} 700 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -300 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -330 0 0 {name=l13 lab=in_d}
-C {lab_pin.sym} 1040 -300 0 0 {name=l14 lab=in_n}
-C {lab_pin.sym} 1080 -270 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1080 -300 0 0 {name=l16 lab=vss}
-T {drives a 20u pull-down} 1020 -250 0 0 0.18 0.18 {}
-T {in_d trails in_n by one inverter, so out_n falls later than out. The quench driver relies on this for break-before-make.} 60 -210 0 0 0.18 0.18 {}
-T {PULL-DOWNS} 60 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M5 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 0 {name=l17 lab=out_n}
-C {lab_pin.sym} 80 0 0 0 {name=l18 lab=in_d}
-C {lab_pin.sym} 120 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 120 0 0 0 {name=l20 lab=vss}
-T {12 times the latch PMOS at slow_cold (35 uA/um with a 1.08 V gate)} 60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M6 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 0 {name=l21 lab=out}
-C {lab_pin.sym} 400 0 0 0 {name=l22 lab=in_n}
-C {lab_pin.sym} 440 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 440 0 0 0 {name=l24 lab=vss}
-T {12 times the latch PMOS at slow_cold (35 uA/um with a 1.08 V gate)} 380 50 0 0 0.18 0.18 {}
-T {LATCH} 700 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 0 0 0 {name=M7 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -30 0 0 {name=l25 lab=vddh}
-C {lab_pin.sym} 720 0 0 0 {name=l26 lab=out}
-C {lab_pin.sym} 760 30 0 0 {name=l27 lab=out_n}
-C {lab_pin.sym} 760 0 0 0 {name=l28 lab=vddh}
-T {55 uA at slow_cold, weak enough for the pull-down to win} 700 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 0 0 0 {name=M8 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 0 {name=l29 lab=vddh}
-C {lab_pin.sym} 1040 0 0 0 {name=l30 lab=out_n}
-C {lab_pin.sym} 1080 30 0 0 {name=l31 lab=out}
-C {lab_pin.sym} 1080 0 0 0 {name=l32 lab=vddh}
-T {55 uA at slow_cold, weak enough for the pull-down to win} 1020 50 0 0 0.18 0.18 {}
-T {Estimated wire loads, removed once the block is drawn.} 60 180 0 0 0.18 0.18 {}
-T {in_n route} 60 310 0 0 0.18 0.18 {}
-T {in_d route} 380 310 0 0 0.18 0.18 {}
-T {out route to the driver} 700 310 0 0 0.18 0.18 {}
-T {out_n route to the driver} 1020 310 0 0 0.18 0.18 {}
+C {ipin.sym} 100 -220 0 0 {name=p1 lab=in}
+C {opin.sym} 1800 -200 0 0 {name=p2 lab=out}
+C {opin.sym} 1800 -160 0 0 {name=p3 lab=out_n}
+C {iopin.sym} 100 -420 0 1 {name=p4 lab=vdd}
+C {iopin.sym} 100 -500 0 1 {name=p5 lab=vddh}
+C {iopin.sym} 100 100 0 1 {name=p6 lab=vss}
+N 100 -500 1090 -500 {lab=vddh}
+N 1090 -500 1100 -500 {lab=vddh}
+N 1100 -500 1500 -500 {lab=vddh}
+N 1500 -500 1510 -500 {lab=vddh}
+N 100 -420 320 -420 {lab=vdd}
+N 320 -420 330 -420 {lab=vdd}
+N 330 -420 720 -420 {lab=vdd}
+N 720 -420 730 -420 {lab=vdd}
+N 100 100 320 100 {lab=vss}
+N 320 100 330 100 {lab=vss}
+N 330 100 720 100 {lab=vss}
+N 720 100 730 100 {lab=vss}
+N 730 100 1100 100 {lab=vss}
+N 1100 100 1110 100 {lab=vss}
+N 1110 100 1500 100 {lab=vss}
+N 1500 100 1510 100 {lab=vss}
+T {INPUT BUFFER} 100 -560 0 0 0.3 0.3 {}
+N 100 -220 260 -220 {lab=in}
+N 260 -280 280 -280 {lab=in}
+N 260 -280 260 -220 {lab=in}
+N 260 -220 260 -160 {lab=in}
+N 260 -160 280 -160 {lab=in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -280 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives a 20u pull-down and M3, M4} 420 -285 0 0 0.18 0.18 {}
+N 320 -420 320 -310 {lab=vdd}
+N 320 -280 330 -280 {lab=vdd}
+N 330 -420 330 -280 {lab=vdd}
+N 320 -250 320 -220 {lab=in_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives a 20u pull-down and M3, M4} 420 -165 0 0 0.18 0.18 {}
+N 320 -220 320 -190 {lab=in_n}
+N 320 -130 320 100 {lab=vss}
+N 320 -160 330 -160 {lab=vss}
+N 330 -160 330 100 {lab=vss}
+N 320 -220 660 -220 {lab=in_n}
+C {lab_wire.sym} 500 -220 0 0 {name=l1 lab=in_n}
+N 660 -280 680 -280 {lab=in_n}
+N 660 -280 660 -220 {lab=in_n}
+N 660 -220 660 -160 {lab=in_n}
+N 660 -160 680 -160 {lab=in_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -280 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives a 20u pull-down} 820 -285 0 0 0.18 0.18 {}
+N 720 -420 720 -310 {lab=vdd}
+N 720 -280 730 -280 {lab=vdd}
+N 730 -420 730 -280 {lab=vdd}
+N 720 -250 720 -220 {lab=in_d}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -160 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives a 20u pull-down} 820 -165 0 0 0.18 0.18 {}
+N 720 -220 720 -190 {lab=in_d}
+N 720 -130 720 100 {lab=vss}
+N 720 -160 730 -160 {lab=vss}
+N 730 -160 730 100 {lab=vss}
+N 720 -220 1000 -220 {lab=in_d}
+C {lab_wire.sym} 900 -220 0 0 {name=l2 lab=in_d}
+T {in_d trails in_n by one inverter, so out_n falls later than out. The quench driver relies on this for break-before-make.} 100 140 0 0 0.18 0.18 {}
+T {PULL-DOWNS} 1200 -190 0 0 0.3 0.3 {}
+N 1000 -220 1000 -60 {lab=in_d}
+N 1000 -60 1060 -60 {lab=in_d}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -60 0 0 {name=M5 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12 times the latch PMOS at slow_cold (35 uA/um with a 1.08 V gate)} 1130 0 0 0 0.18 0.18 {}
+N 1100 -30 1100 100 {lab=vss}
+N 1100 -60 1110 -60 {lab=vss}
+N 1110 -60 1110 100 {lab=vss}
+N 1440 -60 1460 -60 {lab=in_n}
+C {lab_pin.sym} 1440 -60 0 0 {name=l3 lab=in_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -60 0 0 {name=M6 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12 times the latch PMOS at slow_cold (35 uA/um with a 1.08 V gate)} 1600 -65 0 0 0.18 0.18 {}
+N 1500 -30 1500 100 {lab=vss}
+N 1500 -60 1510 -60 {lab=vss}
+N 1510 -60 1510 100 {lab=vss}
+T {LATCH} 1100 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -380 0 1 {name=M7 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {55 uA at slow_cold, weak enough
+for the pull-down to win} 1000 -395 0 1 0.18 0.18 {}
+N 1100 -500 1100 -410 {lab=vddh}
+N 1090 -380 1100 -380 {lab=vddh}
+N 1090 -500 1090 -380 {lab=vddh}
+N 1100 -350 1100 -270 {lab=out_n}
+N 1100 -270 1100 -90 {lab=out_n}
+N 1140 -380 1180 -380 {lab=out}
+N 1180 -380 1180 -300 {lab=out}
+N 1180 -300 1500 -300 {lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -380 0 0 {name=M8 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {55 uA at slow_cold, weak enough
+for the pull-down to win} 1600 -395 0 0 0.18 0.18 {}
+N 1500 -500 1500 -410 {lab=vddh}
+N 1500 -380 1510 -380 {lab=vddh}
+N 1510 -500 1510 -380 {lab=vddh}
+N 1500 -350 1500 -300 {lab=out}
+N 1500 -300 1500 -200 {lab=out}
+N 1500 -200 1500 -90 {lab=out}
+N 1460 -380 1420 -380 {lab=out_n}
+N 1420 -380 1420 -270 {lab=out_n}
+N 1420 -270 1100 -270 {lab=out_n}
+C {lab_wire.sym} 1250 -270 0 0 {name=l4 lab=out_n}
+N 1500 -200 1800 -200 {lab=out}

@@ -4,109 +4,178 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -400 0 0 {name=p1 lab=quench}
-C {ipin.sym} -200 -280 0 0 {name=p4 lab=reset_n}
-C {iopin.sym} -200 -240 0 0 {name=p5 lab=pad}
-C {ipin.sym} -200 -200 0 0 {name=p6 lab=nkeep}
-C {iopin.sym} -200 -160 0 0 {name=p7 lab=vddh}
-C {iopin.sym} -200 -120 0 0 {name=p8 lab=vss}
-T {QUENCH GATE DRIVE} 60 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=M1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vddh}
-C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=quench}
-C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=gate_q1}
-C {lab_pin.sym} 120 -300 0 0 {name=l4 lab=vddh}
-T {light load on the level shifter} 60 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -300 0 0 {name=M2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -330 0 0 {name=l5 lab=gate_q1}
-C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=quench}
-C {lab_pin.sym} 440 -270 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 440 -300 0 0 {name=l8 lab=vss}
-T {light load on the level shifter} 380 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 -300 0 0 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -330 0 0 {name=l9 lab=vddh}
-C {lab_pin.sym} 720 -300 0 0 {name=l10 lab=gate_q1}
-C {lab_pin.sym} 760 -270 0 0 {name=l11 lab=gate_q2}
-C {lab_pin.sym} 760 -300 0 0 {name=l12 lab=vddh}
-T {drives M5, M6} 700 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -300 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -330 0 0 {name=l13 lab=gate_q2}
-C {lab_pin.sym} 1040 -300 0 0 {name=l14 lab=gate_q1}
-C {lab_pin.sym} 1080 -270 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1080 -300 0 0 {name=l16 lab=vss}
-T {fast fall to start the quench turn-off} 1020 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -300 0 0 {name=M5 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 -330 0 0 {name=l17 lab=vddh}
-C {lab_pin.sym} 1360 -300 0 0 {name=l18 lab=gate_q2}
-C {lab_pin.sym} 1400 -270 0 0 {name=l19 lab=gate_p}
-C {lab_pin.sym} 1400 -300 0 0 {name=l20 lab=vddh}
-T {strong so that the quench device turns off first} 1340 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -300 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -330 0 0 {name=l21 lab=gate_p}
-C {lab_pin.sym} 1680 -300 0 0 {name=l22 lab=gate_q2}
-C {lab_pin.sym} 1720 -270 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1720 -300 0 0 {name=l24 lab=vss}
-T {weak to delay the quench turn-on} 1660 -250 0 0 0.18 0.18 {}
-T {RESET GATE DRIVE} 60 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -40 0 0 {name=M7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -70 0 0 {name=l25 lab=vddh}
-C {lab_pin.sym} 80 -40 0 0 {name=l26 lab=reset_n}
-C {lab_pin.sym} 120 -10 0 0 {name=l27 lab=gate_r1}
-C {lab_pin.sym} 120 -40 0 0 {name=l28 lab=vddh}
-T {light load on the level shifter} 60 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -40 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -70 0 0 {name=l29 lab=gate_r1}
-C {lab_pin.sym} 400 -40 0 0 {name=l30 lab=reset_n}
-C {lab_pin.sym} 440 -10 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 440 -40 0 0 {name=l32 lab=vss}
-T {light load on the level shifter} 380 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 -40 0 0 {name=M9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -70 0 0 {name=l33 lab=vddh}
-C {lab_pin.sym} 720 -40 0 0 {name=l34 lab=gate_r1}
-C {lab_pin.sym} 760 -10 0 0 {name=l35 lab=gate_r2}
-C {lab_pin.sym} 760 -40 0 0 {name=l36 lab=vddh}
-T {fast rise to start the reset turn-off} 700 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -40 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -70 0 0 {name=l37 lab=gate_r2}
-C {lab_pin.sym} 1040 -40 0 0 {name=l38 lab=gate_r1}
-C {lab_pin.sym} 1080 -10 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1080 -40 0 0 {name=l40 lab=vss}
-T {drives M11, M12} 1020 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -40 0 0 {name=M11 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 -70 0 0 {name=l41 lab=vddh}
-C {lab_pin.sym} 1360 -40 0 0 {name=l42 lab=gate_r2}
-C {lab_pin.sym} 1400 -10 0 0 {name=l43 lab=gate_n}
-C {lab_pin.sym} 1400 -40 0 0 {name=l44 lab=vddh}
-T {reset device on 0.6 ns after RST at slow_cold} 1340 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -40 0 0 {name=M12 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -70 0 0 {name=l45 lab=gate_n}
-C {lab_pin.sym} 1680 -40 0 0 {name=l46 lab=gate_r2}
-C {lab_pin.sym} 1720 -10 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1720 -40 0 0 {name=l48 lab=vss}
-T {strong so that the reset device turns off first} 1660 10 0 0 0.18 0.18 {}
-T {The final stages are skewed to make each output device turn off before the other turns on.} 60 60 0 0 0.18 0.18 {}
-T {gate_p has a strong pull-up and a weak pull-down, and gate_n the reverse.} 60 85 0 0 0.18 0.18 {}
-T {OUTPUT DEVICES} 60 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 280 0 0 {name=M13 l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 250 0 0 {name=l49 lab=vddh}
-C {lab_pin.sym} 80 280 0 0 {name=l50 lab=gate_p}
-C {lab_pin.sym} 120 310 0 0 {name=l51 lab=pad}
-C {lab_pin.sym} 120 280 0 0 {name=l52 lab=vddh}
-T {3.7 mA at slow_cold to charge the 1.5 pF diode node} 60 330 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 280 0 0 {name=M14 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 250 0 0 {name=l53 lab=pad}
-C {lab_pin.sym} 400 280 0 0 {name=l54 lab=gate_n}
-C {lab_pin.sym} 440 310 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 440 280 0 0 {name=l56 lab=vss}
-T {4.2 mA at slow_cold against the 2 mA needed for the re-arm} 380 330 0 0 0.18 0.18 {}
-T {KEEPER} 700 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 280 0 0 {name=M15 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 250 0 0 {name=l57 lab=pad}
-C {lab_pin.sym} 720 280 0 0 {name=l58 lab=nkeep}
-C {lab_pin.sym} 760 310 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 760 280 0 0 {name=l60 lab=vss}
-T {one fifth of the 1.5u/2u bias diode, about 0.1 uA} 700 330 0 0 0.18 0.18 {}
-T {Estimated wire loads, removed once the block is drawn.} 1020 200 0 0 0.18 0.18 {}
-T {pad route} 1020 330 0 0 0.18 0.18 {}
-T {route to M13} 1340 330 0 0 0.18 0.18 {}
-T {route to M14} 1660 330 0 0 0.18 0.18 {}
+C {ipin.sym} 160 -460 0 0 {name=p1 lab=quench}
+C {ipin.sym} 160 -60 0 0 {name=p4 lab=reset_n}
+C {iopin.sym} 2450 -260 0 0 {name=p5 lab=pad}
+C {ipin.sym} 1940 -140 0 0 {name=p6 lab=nkeep}
+C {iopin.sym} 20 -640 0 1 {name=p7 lab=vddh}
+C {iopin.sym} 20 100 0 1 {name=p8 lab=vss}
+N 20 -640 320 -640 {lab=vddh}
+N 320 -640 330 -640 {lab=vddh}
+N 330 -640 720 -640 {lab=vddh}
+N 720 -640 730 -640 {lab=vddh}
+N 730 -640 1120 -640 {lab=vddh}
+N 1120 -640 1130 -640 {lab=vddh}
+N 1130 -640 1520 -640 {lab=vddh}
+N 1520 -640 1530 -640 {lab=vddh}
+N 20 100 20 -320 {lab=vss}
+N 20 -320 320 -320 {lab=vss}
+N 320 -320 330 -320 {lab=vss}
+N 330 -320 720 -320 {lab=vss}
+N 720 -320 730 -320 {lab=vss}
+N 730 -320 1120 -320 {lab=vss}
+N 1120 -320 1130 -320 {lab=vss}
+C {lab_pin.sym} 160 -240 0 0 {name=l1 lab=vddh}
+N 160 -240 320 -240 {lab=vddh}
+N 320 -240 330 -240 {lab=vddh}
+N 330 -240 720 -240 {lab=vddh}
+N 720 -240 730 -240 {lab=vddh}
+N 730 -240 1120 -240 {lab=vddh}
+N 1120 -240 1130 -240 {lab=vddh}
+N 20 100 320 100 {lab=vss}
+N 320 100 330 100 {lab=vss}
+N 330 100 720 100 {lab=vss}
+N 720 100 730 100 {lab=vss}
+N 730 100 1120 100 {lab=vss}
+N 1120 100 1130 100 {lab=vss}
+N 1130 100 1520 100 {lab=vss}
+N 1520 100 1530 100 {lab=vss}
+N 1530 100 2020 100 {lab=vss}
+N 2020 100 2030 100 {lab=vss}
+T {QUENCH GATE DRIVE} 160 -700 0 0 0.3 0.3 {}
+N 160 -460 260 -460 {lab=quench}
+N 260 -520 280 -520 {lab=quench}
+N 260 -520 260 -460 {lab=quench}
+N 260 -460 260 -400 {lab=quench}
+N 260 -400 280 -400 {lab=quench}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -520 0 0 {name=M1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {light load on the level shifter} 420 -525 0 0 0.18 0.18 {}
+N 320 -640 320 -550 {lab=vddh}
+N 320 -520 330 -520 {lab=vddh}
+N 330 -640 330 -520 {lab=vddh}
+N 320 -490 320 -460 {lab=gate_q1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -400 0 0 {name=M2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {light load on the level shifter} 420 -405 0 0 0.18 0.18 {}
+N 320 -460 320 -430 {lab=gate_q1}
+N 320 -370 320 -320 {lab=vss}
+N 320 -400 330 -400 {lab=vss}
+N 330 -400 330 -320 {lab=vss}
+N 320 -460 660 -460 {lab=gate_q1}
+C {lab_wire.sym} 560 -460 0 0 {name=l2 lab=gate_q1}
+N 660 -520 680 -520 {lab=gate_q1}
+N 660 -520 660 -460 {lab=gate_q1}
+N 660 -460 660 -400 {lab=gate_q1}
+N 660 -400 680 -400 {lab=gate_q1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -520 0 0 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {drives M5, M6} 820 -525 0 0 0.18 0.18 {}
+N 720 -640 720 -550 {lab=vddh}
+N 720 -520 730 -520 {lab=vddh}
+N 730 -640 730 -520 {lab=vddh}
+N 720 -490 720 -460 {lab=gate_q2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -400 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fast fall to start the quench turn-off} 820 -405 0 0 0.18 0.18 {}
+N 720 -460 720 -430 {lab=gate_q2}
+N 720 -370 720 -320 {lab=vss}
+N 720 -400 730 -400 {lab=vss}
+N 730 -400 730 -320 {lab=vss}
+N 720 -460 1060 -460 {lab=gate_q2}
+C {lab_wire.sym} 960 -460 0 0 {name=l3 lab=gate_q2}
+N 1060 -520 1080 -520 {lab=gate_q2}
+N 1060 -520 1060 -460 {lab=gate_q2}
+N 1060 -460 1060 -400 {lab=gate_q2}
+N 1060 -400 1080 -400 {lab=gate_q2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -520 0 0 {name=M5 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {strong so that the quench device turns off first} 1220 -525 0 0 0.18 0.18 {}
+N 1120 -640 1120 -550 {lab=vddh}
+N 1120 -520 1130 -520 {lab=vddh}
+N 1130 -640 1130 -520 {lab=vddh}
+N 1120 -490 1120 -460 {lab=gate_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -400 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak to delay the quench turn-on} 1220 -405 0 0 0.18 0.18 {}
+N 1120 -460 1120 -430 {lab=gate_p}
+N 1120 -370 1120 -320 {lab=vss}
+N 1120 -400 1130 -400 {lab=vss}
+N 1130 -400 1130 -320 {lab=vss}
+N 1120 -460 1480 -460 {lab=gate_p}
+C {lab_wire.sym} 1360 -460 0 0 {name=l4 lab=gate_p}
+T {RESET GATE DRIVE} 160 -300 0 0 0.3 0.3 {}
+N 160 -60 260 -60 {lab=reset_n}
+N 260 -120 280 -120 {lab=reset_n}
+N 260 -120 260 -60 {lab=reset_n}
+N 260 -60 260 0 {lab=reset_n}
+N 260 0 280 0 {lab=reset_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -120 0 0 {name=M7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {light load on the level shifter} 420 -125 0 0 0.18 0.18 {}
+N 320 -240 320 -150 {lab=vddh}
+N 320 -120 330 -120 {lab=vddh}
+N 330 -240 330 -120 {lab=vddh}
+N 320 -90 320 -60 {lab=gate_r1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {light load on the level shifter} 420 -5 0 0 0.18 0.18 {}
+N 320 -60 320 -30 {lab=gate_r1}
+N 320 30 320 100 {lab=vss}
+N 320 0 330 0 {lab=vss}
+N 330 0 330 100 {lab=vss}
+N 320 -60 660 -60 {lab=gate_r1}
+C {lab_wire.sym} 560 -60 0 0 {name=l5 lab=gate_r1}
+N 660 -120 680 -120 {lab=gate_r1}
+N 660 -120 660 -60 {lab=gate_r1}
+N 660 -60 660 0 {lab=gate_r1}
+N 660 0 680 0 {lab=gate_r1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -120 0 0 {name=M9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fast rise to start the reset turn-off} 820 -125 0 0 0.18 0.18 {}
+N 720 -240 720 -150 {lab=vddh}
+N 720 -120 730 -120 {lab=vddh}
+N 730 -240 730 -120 {lab=vddh}
+N 720 -90 720 -60 {lab=gate_r2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {drives M11, M12} 820 -5 0 0 0.18 0.18 {}
+N 720 -60 720 -30 {lab=gate_r2}
+N 720 30 720 100 {lab=vss}
+N 720 0 730 0 {lab=vss}
+N 730 0 730 100 {lab=vss}
+N 720 -60 1060 -60 {lab=gate_r2}
+C {lab_wire.sym} 960 -60 0 0 {name=l6 lab=gate_r2}
+N 1060 -120 1080 -120 {lab=gate_r2}
+N 1060 -120 1060 -60 {lab=gate_r2}
+N 1060 -60 1060 0 {lab=gate_r2}
+N 1060 0 1080 0 {lab=gate_r2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -120 0 0 {name=M11 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset device on 0.6 ns after RST at slow_cold} 1220 -125 0 0 0.18 0.18 {}
+N 1120 -240 1120 -150 {lab=vddh}
+N 1120 -120 1130 -120 {lab=vddh}
+N 1130 -240 1130 -120 {lab=vddh}
+N 1120 -90 1120 -60 {lab=gate_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M12 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {strong so that the reset device turns off first} 1220 -5 0 0 0.18 0.18 {}
+N 1120 -60 1120 -30 {lab=gate_n}
+N 1120 30 1120 100 {lab=vss}
+N 1120 0 1130 0 {lab=vss}
+N 1130 0 1130 100 {lab=vss}
+N 1120 -60 1480 -60 {lab=gate_n}
+C {lab_wire.sym} 1360 -60 0 0 {name=l7 lab=gate_n}
+T {The final stages are skewed to make each output device turn off before the other turns on.} 160 140 0 0 0.18 0.18 {}
+T {gate_p has a strong pull-up and a weak pull-down, and gate_n the reverse.} 160 165 0 0 0.18 0.18 {}
+T {OUTPUT DEVICES} 1480 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -460 0 0 {name=M13 l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3.7 mA at slow_cold to charge the 1.5 pF diode node} 1640 -465 0 0 0.18 0.18 {}
+N 1520 -640 1520 -490 {lab=vddh}
+N 1520 -460 1530 -460 {lab=vddh}
+N 1530 -640 1530 -460 {lab=vddh}
+N 1520 -430 1520 -260 {lab=pad}
+N 1520 -260 1520 -90 {lab=pad}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -60 0 0 {name=M14 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4.2 mA at slow_cold against the 2 mA needed for the re-arm} 1640 -65 0 0 0.18 0.18 {}
+N 1520 -30 1520 100 {lab=vss}
+N 1520 -60 1530 -60 {lab=vss}
+N 1530 -60 1530 100 {lab=vss}
+N 1520 -260 2020 -260 {lab=pad}
+N 2020 -260 2450 -260 {lab=pad}
+T {KEEPER} 2060 -230 0 0 0.3 0.3 {}
+N 1940 -140 1980 -140 {lab=nkeep}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -140 0 0 {name=M15 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one fifth of the 1.5u/2u bias diode, about 0.1 uA} 2140 -145 0 0 0.18 0.18 {}
+N 2020 -260 2020 -170 {lab=pad}
+N 2020 -110 2020 100 {lab=vss}
+N 2020 -140 2030 -140 {lab=vss}
+N 2030 -140 2030 100 {lab=vss}
