@@ -4,165 +4,271 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -400 0 0 {name=p1 lab=raw}
-C {ipin.sym} -200 -360 0 0 {name=p2 lab=gate}
-C {ipin.sym} -200 -320 0 0 {name=p3 lab=rst}
-C {opin.sym} -200 -280 0 0 {name=p4 lab=q}
-C {opin.sym} -200 -240 0 0 {name=p5 lab=stop}
-C {opin.sym} -200 -200 0 0 {name=p6 lab=rst_n}
-C {iopin.sym} -200 -160 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 -120 0 0 {name=p8 lab=vss}
-T {GATE FALL DELAY} 60 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M21 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=gate}
-C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=late_n}
-C {lab_pin.sym} 120 -300 0 0 {name=l4 lab=vdd}
-T {weak pull-up, with C1 holds a falling gate 4 to 9 ns, over 1 ns past the STOP of a photon under RST} 60 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -300 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -330 0 0 {name=l5 lab=late_n}
-C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=gate}
-C {lab_pin.sym} 440 -270 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 440 -300 0 0 {name=l8 lab=vss}
-T {fast reset, so a rising gate passes in 0.2 ns} 380 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 740 -300 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 740 -330 0 0 {name=l9 lab=late_n}
-C {lab_pin.sym} 740 -270 0 0 {name=l10 lab=vss}
-T {about 24 fF} 700 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -300 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -330 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 1040 -300 0 0 {name=l12 lab=late_n}
-C {lab_pin.sym} 1080 -270 0 0 {name=l13 lab=late}
-C {lab_pin.sym} 1080 -300 0 0 {name=l14 lab=vdd}
-T {minimum} 1020 -250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -40 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -70 0 0 {name=l15 lab=late}
-C {lab_pin.sym} 80 -40 0 0 {name=l16 lab=late_n}
-C {lab_pin.sym} 120 -10 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 120 -40 0 0 {name=l18 lab=vss}
-T {minimum} 60 10 0 0 0.18 0.18 {}
-T {GATE INVERTER} 380 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -40 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 -70 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 400 -40 0 0 {name=l20 lab=late}
-C {lab_pin.sym} 440 -10 0 0 {name=l21 lab=gate_n}
-C {lab_pin.sym} 440 -40 0 0 {name=l22 lab=vdd}
-T {minimum, gate moves once per window} 380 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -70 0 0 {name=l23 lab=gate_n}
-C {lab_pin.sym} 720 -40 0 0 {name=l24 lab=late}
-C {lab_pin.sym} 760 -10 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 760 -40 0 0 {name=l26 lab=vss}
-T {minimum} 700 10 0 0 0.18 0.18 {}
-T {HOLD = RAW OR NOT GATE, INVERTED} 1020 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -40 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -70 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1040 -40 0 0 {name=l28 lab=raw}
-C {lab_pin.sym} 1080 -10 0 0 {name=l29 lab=h1}
-C {lab_pin.sym} 1080 -40 0 0 {name=l30 lab=vdd}
-T {stacked pair, twice the inverter width} 1020 10 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 190 0 0 {name=l31 lab=h1}
-C {lab_pin.sym} 80 220 0 0 {name=l32 lab=gate_n}
-C {lab_pin.sym} 120 250 0 0 {name=l33 lab=hold}
-C {lab_pin.sym} 120 220 0 0 {name=l34 lab=vdd}
-T {stacked pair} 60 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 190 0 0 {name=l35 lab=hold}
-C {lab_pin.sym} 400 220 0 0 {name=l36 lab=raw}
-C {lab_pin.sym} 440 250 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 440 220 0 0 {name=l38 lab=vss}
-T {minimum} 380 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 220 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 190 0 0 {name=l39 lab=hold}
-C {lab_pin.sym} 720 220 0 0 {name=l40 lab=gate_n}
-C {lab_pin.sym} 760 250 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 760 220 0 0 {name=l42 lab=vss}
-T {minimum} 700 270 0 0 0.18 0.18 {}
-T {Q, CLEARED BY RST} 1020 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 220 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 190 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1040 220 0 0 {name=l44 lab=rst}
-C {lab_pin.sym} 1080 250 0 0 {name=l45 lab=q1}
-C {lab_pin.sym} 1080 220 0 0 {name=l46 lab=vdd}
-T {stacked pair} 1020 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 480 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 450 0 0 {name=l47 lab=q1}
-C {lab_pin.sym} 80 480 0 0 {name=l48 lab=hold}
-C {lab_pin.sym} 120 510 0 0 {name=l49 lab=q}
-C {lab_pin.sym} 120 480 0 0 {name=l50 lab=vdd}
-T {stacked pair} 60 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 480 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 450 0 0 {name=l51 lab=q}
-C {lab_pin.sym} 400 480 0 0 {name=l52 lab=hold}
-C {lab_pin.sym} 440 510 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 440 480 0 0 {name=l54 lab=vss}
-T {drives the quench level shifter} 380 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 480 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 450 0 0 {name=l55 lab=q}
-C {lab_pin.sym} 720 480 0 0 {name=l56 lab=rst}
-C {lab_pin.sym} 760 510 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 760 480 0 0 {name=l58 lab=vss}
-T {clears q at once when RST rises} 700 530 0 0 0.18 0.18 {}
-T {PRECHARGE ENABLE} 1020 370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 480 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 450 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 1040 480 0 0 {name=l60 lab=rst}
-C {lab_pin.sym} 1080 510 0 0 {name=l61 lab=rst_n}
-C {lab_pin.sym} 1080 480 0 0 {name=l62 lab=vdd}
-T {minimum} 1020 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 710 0 0 {name=l63 lab=rst_n}
-C {lab_pin.sym} 80 740 0 0 {name=l64 lab=rst}
-C {lab_pin.sym} 120 770 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 120 740 0 0 {name=l66 lab=vss}
-T {turns the precharge on fast} 60 790 0 0 0.18 0.18 {}
-T {STOP = RAW AND LATE GATE AND NOT RST} 380 630 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 740 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 710 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 400 740 0 0 {name=l68 lab=raw}
-C {lab_pin.sym} 440 770 0 0 {name=l69 lab=sn}
-C {lab_pin.sym} 440 740 0 0 {name=l70 lab=vdd}
-T {minimum} 380 790 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 740 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 710 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 720 740 0 0 {name=l72 lab=late}
-C {lab_pin.sym} 760 770 0 0 {name=l73 lab=sn}
-C {lab_pin.sym} 760 740 0 0 {name=l74 lab=vdd}
-T {minimum} 700 790 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 740 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 710 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 1040 740 0 0 {name=l76 lab=rst_n}
-C {lab_pin.sym} 1080 770 0 0 {name=l77 lab=sn}
-C {lab_pin.sym} 1080 740 0 0 {name=l78 lab=vdd}
-T {STOP drops as soon as RST rises} 1020 790 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=M15 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 970 0 0 {name=l79 lab=sn}
-C {lab_pin.sym} 80 1000 0 0 {name=l80 lab=raw}
-C {lab_pin.sym} 120 1030 0 0 {name=l81 lab=s1}
-C {lab_pin.sym} 120 1000 0 0 {name=l82 lab=vss}
-T {stack of three} 60 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=M16 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 970 0 0 {name=l83 lab=s1}
-C {lab_pin.sym} 400 1000 0 0 {name=l84 lab=late}
-C {lab_pin.sym} 440 1030 0 0 {name=l85 lab=s2}
-C {lab_pin.sym} 440 1000 0 0 {name=l86 lab=vss}
-T {stack of three} 380 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 1000 0 0 {name=M20 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 970 0 0 {name=l87 lab=s2}
-C {lab_pin.sym} 720 1000 0 0 {name=l88 lab=rst_n}
-C {lab_pin.sym} 760 1030 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 760 1000 0 0 {name=l90 lab=vss}
-T {stack of three} 700 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 1000 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 970 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 1040 1000 0 0 {name=l92 lab=sn}
-C {lab_pin.sym} 1080 1030 0 0 {name=l93 lab=stop}
-C {lab_pin.sym} 1080 1000 0 0 {name=l94 lab=vdd}
-T {drives the route to the sequencer} 1020 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1260 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1230 0 0 {name=l95 lab=stop}
-C {lab_pin.sym} 80 1260 0 0 {name=l96 lab=sn}
-C {lab_pin.sym} 120 1290 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 120 1260 0 0 {name=l98 lab=vss}
-T {drives the route to the sequencer} 60 1310 0 0 0.18 0.18 {}
+C {ipin.sym} 800 480 0 0 {name=p1 lab=raw}
+C {ipin.sym} 0 -140 0 0 {name=p2 lab=gate}
+C {ipin.sym} 0 760 0 0 {name=p3 lab=rst}
+C {opin.sym} 3300 -140 0 0 {name=p4 lab=q}
+C {opin.sym} 2200 480 0 0 {name=p5 lab=stop}
+C {opin.sym} 640 820 0 0 {name=p6 lab=rst_n}
+C {iopin.sym} 0 -400 0 1 {name=p7 lab=vdd}
+C {iopin.sym} 0 880 0 1 {name=p8 lab=vss}
+N 0 -400 620 -400 {lab=vdd}
+N 620 -400 630 -400 {lab=vdd}
+N 630 -400 1320 -400 {lab=vdd}
+N 1320 -400 1330 -400 {lab=vdd}
+N 1330 -400 1620 -400 {lab=vdd}
+N 1620 -400 1630 -400 {lab=vdd}
+N 1630 -400 2000 -400 {lab=vdd}
+N 2000 -400 2010 -400 {lab=vdd}
+N 2010 -400 2660 -400 {lab=vdd}
+N 2660 -400 2670 -400 {lab=vdd}
+C {lab_pin.sym} 0 0 0 0 {name=l1 lab=vss}
+N 0 0 620 0 {lab=vss}
+N 620 0 630 0 {lab=vss}
+N 630 0 1020 0 {lab=vss}
+N 1020 0 1320 0 {lab=vss}
+N 1320 0 1330 0 {lab=vss}
+N 1330 0 1620 0 {lab=vss}
+N 1620 0 1630 0 {lab=vss}
+N 1630 0 2000 0 {lab=vss}
+N 2000 0 2010 0 {lab=vss}
+N 2010 0 2300 0 {lab=vss}
+N 2300 0 2310 0 {lab=vss}
+N 2310 0 2660 0 {lab=vss}
+N 2660 0 2670 0 {lab=vss}
+N 2670 0 3060 0 {lab=vss}
+N 3060 0 3070 0 {lab=vss}
+T {GATE FALL DELAY} 560 -470 0 0 0.3 0.3 {}
+N 0 -140 560 -140 {lab=gate}
+N 560 -200 580 -200 {lab=gate}
+N 560 -200 560 -140 {lab=gate}
+N 560 -140 560 -80 {lab=gate}
+N 560 -80 580 -80 {lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M21 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up, with C1 holds a falling gate 4 to 9 ns, over 1 ns past the STOP of a photon under RST} 40 -205 0 0 0.18 0.18 {}
+N 620 -400 620 -230 {lab=vdd}
+N 620 -200 630 -200 {lab=vdd}
+N 630 -400 630 -200 {lab=vdd}
+N 620 -170 620 -140 {lab=late_n}
+N 620 -140 620 -110 {lab=late_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast reset, so a rising gate passes in 0.2 ns} 340 -85 0 0 0.18 0.18 {}
+N 620 -50 620 0 {lab=vss}
+N 620 -80 630 -80 {lab=vss}
+N 630 -80 630 0 {lab=vss}
+N 620 -140 1020 -140 {lab=late_n}
+C {lab_wire.sym} 800 -140 0 0 {name=l2 lab=late_n}
+N 1020 -140 1020 -110 {lab=late_n}
+C {sg13g2_pr/cap_cmim.sym} 1020 -80 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {about 24 fF} 1120 -85 0 0 0.18 0.18 {}
+N 1020 -50 1020 0 {lab=vss}
+N 1020 -140 1260 -140 {lab=late_n}
+N 1260 -200 1280 -200 {lab=late_n}
+N 1260 -200 1260 -140 {lab=late_n}
+N 1260 -140 1260 -80 {lab=late_n}
+N 1260 -80 1280 -80 {lab=late_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 1420 -205 0 0 0.18 0.18 {}
+N 1320 -400 1320 -230 {lab=vdd}
+N 1320 -200 1330 -200 {lab=vdd}
+N 1330 -400 1330 -200 {lab=vdd}
+N 1320 -170 1320 -140 {lab=late}
+N 1320 -140 1320 -110 {lab=late}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -80 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum} 1420 -85 0 0 0.18 0.18 {}
+N 1320 -50 1320 0 {lab=vss}
+N 1320 -80 1330 -80 {lab=vss}
+N 1330 -80 1330 0 {lab=vss}
+N 1320 -140 1560 -140 {lab=late}
+C {lab_wire.sym} 1460 -140 0 0 {name=l3 lab=late}
+T {GATE INVERTER} 1540 -470 0 0 0.3 0.3 {}
+N 1560 -200 1580 -200 {lab=late}
+N 1560 -200 1560 -140 {lab=late}
+N 1560 -140 1560 -80 {lab=late}
+N 1560 -80 1580 -80 {lab=late}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum, gate moves once per window} 1720 -205 0 0 0.18 0.18 {}
+N 1620 -400 1620 -230 {lab=vdd}
+N 1620 -200 1630 -200 {lab=vdd}
+N 1630 -400 1630 -200 {lab=vdd}
+N 1620 -170 1620 -140 {lab=gate_n}
+N 1620 -140 1620 -110 {lab=gate_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum} 1720 -85 0 0 0.18 0.18 {}
+N 1620 -50 1620 0 {lab=vss}
+N 1620 -80 1630 -80 {lab=vss}
+N 1630 -80 1630 0 {lab=vss}
+N 1620 -140 1940 -140 {lab=gate_n}
+C {lab_wire.sym} 1800 -140 0 0 {name=l4 lab=gate_n}
+T {HOLD = RAW OR NOT GATE, INVERTED} 1940 -470 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1960 -300 0 0 {name=l5 lab=raw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -300 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked pair, twice the inverter width} 2100 -305 0 0 0.18 0.18 {}
+N 2000 -400 2000 -330 {lab=vdd}
+N 2000 -300 2010 -300 {lab=vdd}
+N 2010 -400 2010 -300 {lab=vdd}
+N 2000 -270 2000 -230 {lab=h1}
+C {lab_wire.sym} 2000 -250 0 0 {name=l6 lab=h1}
+N 1940 -200 1960 -200 {lab=gate_n}
+N 1940 -200 1940 -140 {lab=gate_n}
+N 1940 -140 1940 -80 {lab=gate_n}
+N 1940 -80 1960 -80 {lab=gate_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -200 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked pair} 2100 -205 0 0 0.18 0.18 {}
+N 2000 -200 2010 -200 {lab=vdd}
+N 2010 -300 2010 -200 {lab=vdd}
+N 2000 -170 2000 -140 {lab=hold}
+N 2000 -140 2000 -110 {lab=hold}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -80 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum} 2100 -85 0 0 0.18 0.18 {}
+N 2000 -50 2000 0 {lab=vss}
+N 2000 -80 2010 -80 {lab=vss}
+N 2010 -80 2010 0 {lab=vss}
+N 2000 -140 2300 -140 {lab=hold}
+N 2300 -140 2300 -110 {lab=hold}
+C {lab_pin.sym} 2260 -80 0 0 {name=l7 lab=raw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -80 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum} 2400 -85 0 0 0.18 0.18 {}
+N 2300 -50 2300 0 {lab=vss}
+N 2300 -80 2310 -80 {lab=vss}
+N 2310 -80 2310 0 {lab=vss}
+N 2300 -140 2600 -140 {lab=hold}
+C {lab_wire.sym} 2460 -140 0 0 {name=l8 lab=hold}
+T {Q, CLEARED BY RST} 2600 -470 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2620 -300 0 0 {name=l9 lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked pair} 2760 -305 0 0 0.18 0.18 {}
+N 2660 -400 2660 -330 {lab=vdd}
+N 2660 -300 2670 -300 {lab=vdd}
+N 2670 -400 2670 -300 {lab=vdd}
+N 2660 -270 2660 -230 {lab=q1}
+C {lab_wire.sym} 2660 -250 0 0 {name=l10 lab=q1}
+N 2600 -200 2620 -200 {lab=hold}
+N 2600 -200 2600 -140 {lab=hold}
+N 2600 -140 2600 -80 {lab=hold}
+N 2600 -80 2620 -80 {lab=hold}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked pair} 2760 -205 0 0 0.18 0.18 {}
+N 2660 -200 2670 -200 {lab=vdd}
+N 2670 -300 2670 -200 {lab=vdd}
+N 2660 -170 2660 -140 {lab=q}
+N 2660 -140 2660 -110 {lab=q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -80 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the quench level shifter} 2760 -85 0 0 0.18 0.18 {}
+N 2660 -50 2660 0 {lab=vss}
+N 2660 -80 2670 -80 {lab=vss}
+N 2670 -80 2670 0 {lab=vss}
+N 2660 -140 3060 -140 {lab=q}
+N 3060 -140 3060 -110 {lab=q}
+C {lab_pin.sym} 3020 -80 0 0 {name=l11 lab=rst}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -80 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears q at once when RST rises} 3160 -85 0 0 0.18 0.18 {}
+N 3060 -50 3060 0 {lab=vss}
+N 3060 -80 3070 -80 {lab=vss}
+N 3070 -80 3070 0 {lab=vss}
+N 3060 -140 3300 -140 {lab=q}
+C {lab_pin.sym} 0 300 0 0 {name=l12 lab=vdd}
+N 0 300 320 300 {lab=vdd}
+N 320 300 330 300 {lab=vdd}
+N 330 300 920 300 {lab=vdd}
+N 920 300 930 300 {lab=vdd}
+N 930 300 1180 300 {lab=vdd}
+N 1180 300 1190 300 {lab=vdd}
+N 1190 300 1440 300 {lab=vdd}
+N 1440 300 1450 300 {lab=vdd}
+N 1450 300 1820 300 {lab=vdd}
+N 1820 300 1830 300 {lab=vdd}
+N 0 880 320 880 {lab=vss}
+N 320 880 330 880 {lab=vss}
+N 330 880 920 880 {lab=vss}
+N 920 880 930 880 {lab=vss}
+N 930 880 1820 880 {lab=vss}
+N 1820 880 1830 880 {lab=vss}
+T {PRECHARGE ENABLE} 260 240 0 0 0.3 0.3 {}
+N 0 760 260 760 {lab=rst}
+N 260 700 280 700 {lab=rst}
+N 260 700 260 760 {lab=rst}
+N 260 760 260 820 {lab=rst}
+N 260 820 280 820 {lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 420 695 0 0 0.18 0.18 {}
+N 320 300 320 670 {lab=vdd}
+N 320 700 330 700 {lab=vdd}
+N 330 300 330 700 {lab=vdd}
+N 320 730 320 760 {lab=rst_n}
+N 320 760 320 790 {lab=rst_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns the precharge on fast} 420 815 0 0 0.18 0.18 {}
+N 320 850 320 880 {lab=vss}
+N 320 820 330 820 {lab=vss}
+N 330 820 330 880 {lab=vss}
+N 320 760 600 760 {lab=rst_n}
+N 600 760 600 820 {lab=rst_n}
+N 600 820 640 820 {lab=rst_n}
+N 600 760 880 760 {lab=rst_n}
+T {STOP = RAW AND LATE GATE AND NOT RST} 800 240 0 0 0.3 0.3 {}
+N 800 480 860 480 {lab=raw}
+N 860 400 880 400 {lab=raw}
+N 860 400 860 480 {lab=raw}
+N 860 480 860 560 {lab=raw}
+N 860 560 880 560 {lab=raw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 1020 395 0 0 0.18 0.18 {}
+N 920 300 920 370 {lab=vdd}
+N 920 400 930 400 {lab=vdd}
+N 930 300 930 400 {lab=vdd}
+N 920 430 920 480 {lab=sn}
+C {lab_pin.sym} 1140 400 0 0 {name=l13 lab=late}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 1280 395 0 0 0.18 0.18 {}
+N 1180 300 1180 370 {lab=vdd}
+N 1180 400 1190 400 {lab=vdd}
+N 1190 300 1190 400 {lab=vdd}
+N 1180 430 1180 480 {lab=sn}
+C {lab_pin.sym} 1400 400 0 0 {name=l14 lab=rst_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 400 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {STOP drops as soon as RST rises} 1540 395 0 0 0.18 0.18 {}
+N 1440 300 1440 370 {lab=vdd}
+N 1440 400 1450 400 {lab=vdd}
+N 1450 300 1450 400 {lab=vdd}
+N 1440 430 1440 480 {lab=sn}
+N 920 480 1180 480 {lab=sn}
+N 1180 480 1440 480 {lab=sn}
+N 920 480 920 530 {lab=sn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 560 0 0 {name=M15 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of three} 1020 555 0 0 0.18 0.18 {}
+N 920 560 930 560 {lab=vss}
+N 920 590 920 630 {lab=s1}
+C {lab_wire.sym} 920 610 0 0 {name=l15 lab=s1}
+C {lab_pin.sym} 880 660 0 0 {name=l16 lab=late}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=M16 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of three} 1020 655 0 0 0.18 0.18 {}
+N 920 660 930 660 {lab=vss}
+N 930 560 930 660 {lab=vss}
+N 920 690 920 730 {lab=s2}
+C {lab_wire.sym} 920 710 0 0 {name=l17 lab=s2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 760 0 0 {name=M20 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of three} 1020 755 0 0 0.18 0.18 {}
+N 920 790 920 880 {lab=vss}
+N 920 760 930 760 {lab=vss}
+N 930 660 930 760 {lab=vss}
+N 930 760 930 880 {lab=vss}
+N 1440 480 1760 480 {lab=sn}
+C {lab_wire.sym} 1600 480 0 0 {name=l18 lab=sn}
+N 1760 400 1780 400 {lab=sn}
+N 1760 400 1760 480 {lab=sn}
+N 1760 480 1760 560 {lab=sn}
+N 1760 560 1780 560 {lab=sn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the route to the sequencer} 1920 395 0 0 0.18 0.18 {}
+N 1820 300 1820 370 {lab=vdd}
+N 1820 400 1830 400 {lab=vdd}
+N 1830 300 1830 400 {lab=vdd}
+N 1820 430 1820 480 {lab=stop}
+N 1820 480 1820 530 {lab=stop}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 560 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the route to the sequencer} 1920 555 0 0 0.18 0.18 {}
+N 1820 590 1820 880 {lab=vss}
+N 1820 560 1830 560 {lab=vss}
+N 1830 560 1830 880 {lab=vss}
+N 1820 480 2200 480 {lab=stop}

@@ -1,22 +1,24 @@
 # Design notes
 
-These notes record where the design left the plan and each design failure met on the way, with its cause and fix. Figures name the run that made them. "sim BENCH CORNER" means `signoff sim signoff/apagate.toml BENCH --corner CORNER` on the schematics with estimated wire loads.
+These notes record where the design left the plan and each design failure met on the way, with its cause and fix. Figures name the run that made them. "sim BENCH CORNER" means `signoff sim signoff/apagate.toml BENCH --corner CORNER`. Before the channel was drawn that ran the schematics with estimated wire loads, and since then it runs the extracted channel with the bias block and the ladder as schematics. A "scratch run" is a deck outside the project, and its figure is marked so.
 
 ## Simulation setup
 
 - Every deck runs with method gear and reltol 1e-3, set once in signoff/apagate.toml.
 - The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0. This was checked in ngspice for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, including ng = 4, so the schematics give no junction areas.
-- Estimated wire loads are plain capacitors of 1 to 5 fF in the leaf schematics, each labelled. They come out once a block is drawn and extracted.
+- Estimated wire loads are plain capacitors of 1 to 5 fF, each labelled. The leaves of the drawn channel lost theirs, and the channel is simulated as extracted (capacitance only). The bias block and the ladder keep their estimates, and the STOP route from the channel to the sequencer keeps a 5 fF estimate in spice/apagate_pixel.spice.
 - The sequencer reaches the channels through dac_bridge outputs with 100 ps edges and two kit inverters each, and every bench-driven RST and GATE passes through the same buffer. The bench logic has its own supply, so the analog current is the pixel's alone.
 
 ## Departures from the plan
 
 - **STOP is also cleared by RST.** The quench logic computes STOP = raw and GATE and not RST. At the first period boundary and at a change back to the weak range, a gate rises in the same clock edge as the fixed RST, while the diode is still quenched and raw is high. Without the RST term a short STOP could appear before the precharge clears raw. With it, STOP also falls within 0.3 ns of RST (sim mc_channel at 1.08 V and -20 C, clear_a minus reset_a), so the sequencer never samples a stale STOP after RST.
-- **The channel acts on a falling gate 3.5 ns late.** The quench logic passes GATE through a delay cell that is slow on the falling edge (3.5 ns at tt, about 0.2 ns on the rising edge), and both the forced quench and the STOP mask use the delayed gate. A photon that lands just before its channel's gate falls then still raises STOP, because its raw edge (1.3 to 2.1 ns after the onset) comes before the delayed mask. The delay was taken from a scratch run of the delay cell alone, from 2.8 ns (ff, 85 C) to 6.5 ns (ss, 85 C). The forced quench raises raw only after the level shifter, driver, sense stage and comparator have all switched, so a gate-forced quench still never gives a STOP. The rising edge is not delayed, so the gate is high well before the pre-arm RST falls.
-- **No cascode in the pbias branch.** The plan drew the bias block as a cascode mirror throughout. A cascode on the pbias branch, with its gate on vcas, made a loop, because vcas is itself fed from pbias. That loop has a zero-current state, and ngspice's operating point landed in it (see the failures below). The NMOS copy that feeds the pbias diode is now plain. The sense stage keeps its HV cascode on vcas, and the comparator tails stay plain for headroom, as planned.
+- **The channel acts on a falling gate 4 to 10 ns late.** The quench logic passes GATE through a delay cell that is slow on the falling edge (about 0.2 ns on the rising edge), and both the forced quench and the STOP mask use the delayed gate. A photon that lands just before its channel's gate falls then still raises STOP, because its raw edge comes before the delayed mask. The forced quench raises raw only after the level shifter, driver, sense stage and comparator have all switched, so a gate-forced quench still never gives a STOP. The rising edge is not delayed, so the gate is high well before the pre-arm RST falls. The cell's pull-up was lengthened from 1 um to 1.5 um (see the failures below), which gives 4.08 ns at ff, 1.32 V and 85 C and 9.5 ns at ss, 1.08 V and 85 C.
+- **The cascode gates have a branch of their own.** The first cut dropped the pbias cascode, because its gate sat on vcas, which pbias itself fed, and that loop settled at zero current. The mirror is a cascode mirror again, built so that no bias node feeds its own source. The reference and the pbias copy are NMOS pairs under a common cascode gate ncas (wide-swing, with the reference drain at about 0.2 V). ncas and vcas are set by a separate 1 uA branch, an NMOS copy of nbias into a PMOS diode (pc), so with ncas at 0 V the bench current lifts nbias, the pc branch conducts and ncas rises. The comparator tails stay plain for headroom. The cascode leaves the sense-load current within 2.0 to 2.4 uA over the three corners, against 2.0 to 2.9 uA with plain mirrors (scratch run of the bias block alone). The start-up bench prints each of the six branch currents and requires each between half and twice its nominal value.
 - **The fixed RST goes to the channels whose gate is high.** The plan gave both channels a fixed RST at every range change. On entry to the strong range, B's gate falls at the boundary, and an RST there would arm a diode that cannot report. B is re-armed by its own pre-arm 90 ns later.
 - **The in-window RST is half a cycle.** A photon that lands during a one-cycle in-window RST stays latched until RST falls and then needs a fresh re-arm, which gives 22 to 27 ns of dead time. With a 5 ns RST the same case gives 15.75 ns (sim deadtime tt, second photon in the window at 491.52 ns), and the worst photon of the sweep is 16.10 ns at slow_cold (whole signoff run).
 - **The range pin is strong_range in the RTL,** because strong is a SystemVerilog keyword. The bench node keeps the name strong.
+- **The driver has no quench_n or reset input.** The two ports reached nothing inside the driver, and were dropped before the channel was drawn, so the layout carries no dead port.
+- **The sense load is two 0.5 um halves,** so that the layout can interleave them with a dummy at each end.
 - **The comparator tail is 12 uA,** not 10 uA, to meet the STOP delay with margin (1.79 ns at slow_cold in the whole signoff run).
 
 ## Failures met
@@ -29,3 +31,6 @@ These notes record where the design left the plan and each design failure met on
 - **Each routed photon reached both diodes.** The router looked at the armed state during the 200 ps photon pulse, and A stopped being armed within the pulse, so the same photon also went to B (46 onsets for 24 photons in sim pixel_weak tt). Fix: the route is decided on the state from 1 ns before the photon.
 - **Photons on a quenched diode counted at slow_cold.** At slow_cold vddh is 3.0 V, the same as the bench cathode, so a quenched diode sits within millivolts of breakdown. The bench diode let a photon there close its switch for the 200 ps of the photon pulse, with a few microamperes that could never latch, and the matcher took that as an onset with no STOP (modes_missed 2 at slow_cold in the whole signoff run, photons at 3599 and 3699 ns during the hold before an in-window RST). Fix: the bench diode now fires only where the excess bias can carry its own 100 uA latching current through the 1 kohm spreading resistance, that is above 0.1 V, which is the same condition that holds it on.
 - **CPU time of the benches.** After RST falls, the bond wire rings against the pad and diode capacitance at about 10 GHz with little damping, and at reltol 1e-4 ngspice followed it in 5 ps steps for about 10 ns after every re-arm. reltol 1e-3 cut the points per re-arm by a factor of 3.5 with method gear, in a 100 ns cut of the holdoff bench at tt. Tighter vntol or abstol made no difference.
+- **vcas branch starved at 1.08 V on slow transistors.** The first cascode bias fed vcas from a PMOS copy into an HV diode stacked on an LV diode. At ss and 1.08 V the two diodes took 1.065 V, left the PMOS 15 mV, and the branch carried 0.13 uA at -20 C and 0.46 uA at 85 C, under the start-up floor of 0.5 uA (make crossings, startup at ss_cold_fastpassives and ss_hot_low, and the same at slow_cold in a scratch run). Fix: one narrow, long HV diode (0.3 um by 2 um), whose Vgs tracks the sense cascode's and sits about 0.15 V above it. The branch now carries 0.81 uA at slow_cold (sim startup slow_cold).
+- **The planted bias-loop fault first went unseen.** With the cascode-gate branch fed from its own output, the transient start-up settled at a runaway current (8.0 uA in that branch, 3.9 uA in the ncas diode) rather than at zero, and a floor alone passed it (sim startup tt on the patched copy). Fix: each branch is also bounded at twice its nominal current, which the correct bias meets at every corner.
+- **A photon under the last in-window RST raced the delayed gate.** With the 1 um pull-up the delayed gate fell 2.76 ns after the gate at ff, 1.32 V and 85 C, and a photon during the RST that ends with the gate raised STOP 1.75 ns after RST fell on the schematic, and later once extracted. A photon 0.7 ns after the gate fell raced the same edge. Fix: the 1.5 um pull-up (4.08 ns), and pixel_modes now places both photons on each channel (scratch run of one pixel at fast_hot for the figures).
