@@ -18,7 +18,7 @@ N 20 -180 20 -130 {lab=nbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MREFC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=ncas}
 C {lab_pin.sym} 20 -100 2 0 {name=l2 lab=vss}
-T {wide-swing cascode} 40 -130 0 0 0.18 0.18 {}
+T {wide-swing cascode} 40 -170 0 0 0.18 0.18 {}
 N 20 -70 20 10 {lab=nref}
 C {lab_wire.sym} 20 -30 0 0 {name=l3 lab=nref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MREF l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -36,7 +36,7 @@ N 180 -330 160 -330 {lab=pbias}
 N 160 -330 160 -250 {lab=pbias}
 N 160 -250 220 -250 {lab=pbias}
 N 220 -250 1180 -250 {lab=pbias}
-T {2 uA diode, copied by the sense loads} 240 -320 0 0 0.18 0.18 {}
+T {2 uA diode, copied by the sense loads} 240 -280 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MNPC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=ncas}
 C {lab_pin.sym} 220 -100 2 0 {name=l7 lab=vss}
@@ -56,7 +56,7 @@ N 360 -330 360 -280 {lab=pc}
 N 360 -280 420 -280 {lab=pc}
 N 420 -300 420 10 {lab=pc}
 C {lab_pin.sym} 420 -200 2 0 {name=l12 lab=pc}
-T {1 uA from nbias, never from pbias} 440 -320 0 0 0.18 0.18 {}
+T {1 uA from nbias, never from pbias} 440 -280 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MNC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 40 0 0 {name=l13 lab=nbias}
 C {lab_pin.sym} 420 40 2 0 {name=l14 lab=vss}
