@@ -5,6 +5,7 @@ INCLUDES := $(CELLS:%=build/spice/%.spice) build/spice/apagate_channel.spice
 CHANNEL_CELLS := apagate_sense apagate_comparator apagate_quench_logic apagate_level_shifter \
                  apagate_quench_driver
 SEQUENCER := build/rtl/apagate_sequencer.vvp
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists rtl layout cases test pixel offrow signoff clean
 
