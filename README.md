@@ -7,35 +7,39 @@ apagate is a photon-counting pixel front end, delivered as hard IP, for a solar-
                      |                             <- level shifter <- rst
                      +- HV cascode sense - s -> comparator -> raw -> stop = raw & gate & ~rst -> sequencer
  APD B -1 nH- pad_b -- (same channel) --------------------------------------> stop_b -> (RTL, 100 MHz)
- ibias -> bias mirror -> pbias, vcas, nkeep, tails      rppd ladder -> vth = 2/3 vdd
+ ibias -> cascode mirror -> pbias, vcas, nkeep, tails      rppd ladder -> vth = 2/3 vdd
                                   sequencer -> rst_a, rst_b, gate_a, gate_b -> channels
 ```
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads (no layout is drawn yet) and comes from the run named beside it. "sim BENCH CORNER" is `signoff sim signoff/apagate.toml BENCH --corner CORNER`, and "signoff run" is the whole `signoff run signoff/apagate.toml`. The model and the logic flow are not built yet, and their rows stand in signoff/pending.
+The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixel simulates it extracted, with capacitance only. The bias block, the ladder and the bench logic stay schematics with estimated wire loads. Each figure names the run that made it: "signoff run" is the whole `signoff run signoff/apagate.toml`, "channel run" is `signoff run signoff/apagate_channel.toml`, "sim BENCH CORNER" is `signoff sim signoff/apagate.toml BENCH --corner CORNER`, and "crossings" is `make crossings` (doc/corners.md). The model and the sequencer's own bench and flow are not built yet, and their rows stand in signoff/pending.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Avalanche to STOP (ns) | at most 3 | 1.50 | 1.79 | 1.46 |
-| Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 65.6 to 75.1 | 65.9 to 75.4 | 65.6 to 75.1 |
-| RST to diode re-armed and STOP low (ns) | at most 10 | 1.72 | 1.98 | 1.62 |
-| Dead time, strong range, worst photon (ns) | at most 20 | 15.8 | 16.1 | 15.6 |
-| Missed and extra photons, weak, strong and weak again | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Both channels armed after start-up, either supply order | armed | armed | armed | armed |
-| Comparator tail Vds at the trip point (mV) | | 359 | 228 | 506 |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| Avalanche to STOP (ns) | at most 3 | 2.14 | 2.54 | 1.84 | extracted channel |
+| Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 66.0 to 75.5 | 65.7 to 75.2 | 65.7 to 75.2 | extracted channel, sequencer co-simulated |
+| RST to diode re-armed and STOP low (ns) | at most 10 | 1.82 | 2.13 | 1.70 | extracted channel |
+| Dead time, strong range, worst photon (ns) | at most 20 | 15.9 | 16.2 | 15.7 | extracted channel, sequencer co-simulated |
+| Missed and extra photons, weak, strong and weak again | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | extracted channel |
+| Both channels armed and detecting after start-up, either supply order | armed | armed | armed | armed | extracted channel |
+| Comparator tail Vds at the trip point (mV) | | 364 | 221 | 511 | extracted channel |
+| Smallest bias branch against its nominal current | 0.5 to 2 | 1.00 | 0.81 | 1.00 | schematic bias block |
 
-| Row | Limit | Result | Condition |
+| Row | Limit | Result | Condition and run |
 |---|---|---|---|
-| Comparator threshold offset sigma (mV) | at most 12 | 7.73 | tt, 1.08 V, -20 C, 30 fixed-seed samples |
-| Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.96 | tt, 1.08 V, -20 C, 30 samples |
-| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 51.45 | tt, 20 us Poisson, 24 photons |
-| Missed and extra photons, weak range at 1 Mcps | 0 and 0 | 0 and 0 | tt, same run |
-| HV current, same run (uA, reported only) | | 2.37 | tt |
-| Level shifter delay, rising and falling (ns) | | 0.88 and 0.24 | slow_cold, sim level_shifter |
-| Driver alone, RST to diode within 150 mV (ns) | | 1.94 | slow_cold, sim driver |
+| Comparator threshold offset sigma (mV) | at most 12 | 7.09 | comparator leaf schematic, tt, 1.08 V, -20 C, 30 fixed-seed samples, signoff run |
+| Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.07 | extracted channel, tt, 1.08 V, -20 C, 30 samples, signoff run |
+| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 54.78 | extracted channel, tt, 20 us Poisson, 24 photons, signoff run |
+| Missed and extra photons, weak range at 1 Mcps | 0 and 0 | 0 and 0 | same run |
+| HV current, same run (uA, reported only) | | 2.16 | same run |
+| Drawn channel: DRC errors, LVS | 0, match | 0, match | channel run |
+| Drawn channel: avalanche to STOP (ns) | at most 3 | 2.14, 2.54, 1.84 | tt, slow_cold, fast_hot, channel run |
+| Drawn channel area (um2) | | 2146 (32.4 by 66.2 um) | channel run |
+| Worst avalanche to STOP over the six crossings (ns) | at most 3 | 2.68 | ss, 1.08 V, 85 C, crossings |
+| Driver quench with no avalanche, worst crossing (ns) | within the 5 ns that the strong range leaves | 4.01 | ss, 1.08 V, 85 C, driver leaf schematic, crossings |
 
-The first table and the rows down to the HV current come from the last whole `signoff run`, made by `bash .ci/run` in a fresh clone. The level shifter and driver rows come from the same script (`make offrow`). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The detection ratios, the model's agreement with the transistors and the sequencer's own bench and flow are not built yet and stand in signoff/pending.
+The first table and the figures marked "signoff run" come from the last whole sign-off run in this work tree before the fresh-clone CI run, which gave 12 of 20 rows met with the 8 others listed in signoff/pending. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 ## Commands
 
@@ -47,7 +51,13 @@ The tests (netlists, sequencer and measurement code, ending in a line `N passed,
 
     make test
 
-The project needs `signoff`, the sign-off command of this workplace, installed on the machine. `make signoff` runs `signoff run signoff/apagate.toml`, which simulates every bench at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is listed in signoff/pending with its reason. `bash .ci/run` builds everything from source, runs the tests and the whole sign-off, and prints signoff/pending.
+The drawn channel, written to build/layout/apagate_channel.gds by one KLayout script (`make layout`, run with $PYTHON_EXE), and its picture in doc/apagate_channel_layout.png, made from that GDS by `$PYTHON_EXE layout/render.py`.
+
+The corner crossings, outside CI (about 11 minutes on 8 cores), with their table in build/crossings/table.md and the notes in doc/corners.md:
+
+    make crossings
+
+The project needs `signoff`, the sign-off command of this workplace, installed on the machine. `make signoff` runs `signoff run signoff/apagate.toml`, which simulates every bench at every corner and judges each figure against the specification. signoff/apagate_channel.toml signs off the drawn channel alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the STOP delay of the extracted channel at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is listed in signoff/pending with its reason. `bash .ci/run` builds everything from source, runs the tests and the sign-off of both configurations, and prints signoff/pending and its own wall time.
 
 ## Layout of the repository
 
@@ -55,10 +65,11 @@ The project needs `signoff`, the sign-off command of this workplace, installed o
 |---|---|
 | xschem/ | leaf cells, one xschem schematic and symbol each |
 | spice/ | the channel and the pixel, hand-written SPICE above the leaf cells |
+| layout/ | the KLayout script of the drawn channel and its render script |
 | rtl/ | the sequencer |
-| bench/ | ngspice decks, the bench diode and logic, and the Tcl measurements in bench/post/ |
-| tests/ | photon cases and their generator, unit tests, the sequencer's RTL bench |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | the review table, design notes and the sequencer note |
+| bench/ | ngspice decks, the bench diode and logic, the Tcl measurements in bench/post/, and the crossings configuration |
+| tests/ | photon cases and their generator, unit tests, the sequencer's RTL bench, and the planted faults in tests/faults/ |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
+| doc/ | the review table, design notes, corner crossings, the sequencer note and the layout picture |
 
-Tools used: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, tclsh 8.6 and the IHP SG13G2 PDK under PDK_ROOT.
+Tools used: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, tclsh 8.6, KLayout's Python module (for the layout script), Magic and netgen (through signoff) and the IHP SG13G2 PDK under PDK_ROOT.

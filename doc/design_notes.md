@@ -7,6 +7,7 @@ These notes record where the design left the plan and each design failure met on
 - Every deck runs with method gear and reltol 1e-3, set once in signoff/apagate.toml.
 - The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0. This was checked in ngspice for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, including ng = 4, so the schematics give no junction areas.
 - Estimated wire loads are plain capacitors of 1 to 5 fF, each labelled. The leaves of the drawn channel lost theirs, and the channel is simulated as extracted (capacitance only). The bias block and the ladder keep their estimates, and the STOP route from the channel to the sequencer keeps a 5 fF estimate in spice/apagate_pixel.spice.
+- The extraction slows the long benches by about 1.9 times. Before every row moved to the extracted channel, pixel_weak at tt took 10 min 10 s of CPU on the schematics (sim pixel_weak tt, 54.61 uA, no photon missed) and 19 min 7 s with the channel extracted from an earlier drawn cut with longer comparator wiring (the same bench in a copy of the project, 54.82 uA, no photon missed). The machine was shared with other runs during both, so the wall times (10 min 20 s and 19 min 22 s) are only a guide.
 - The sequencer reaches the channels through dac_bridge outputs with 100 ps edges and two kit inverters each, and every bench-driven RST and GATE passes through the same buffer. The bench logic has its own supply, so the analog current is the pixel's alone.
 
 ## Departures from the plan
@@ -16,6 +17,8 @@ These notes record where the design left the plan and each design failure met on
 - **The cascode gates have a branch of their own.** The first cut dropped the pbias cascode, because its gate sat on vcas, which pbias itself fed, and that loop settled at zero current. The mirror is a cascode mirror again, built so that no bias node feeds its own source. The reference and the pbias copy are NMOS pairs under a common cascode gate ncas (wide-swing, with the reference drain at about 0.2 V). ncas and vcas are set by a separate 1 uA branch, an NMOS copy of nbias into a PMOS diode (pc), so with ncas at 0 V the bench current lifts nbias, the pc branch conducts and ncas rises. The comparator tails stay plain for headroom. The cascode leaves the sense-load current within 2.0 to 2.4 uA over the three corners, against 2.0 to 2.9 uA with plain mirrors (scratch run of the bias block alone). The start-up bench prints each of the six branch currents and requires each between half and twice its nominal value.
 - **The fixed RST goes to the channels whose gate is high.** The plan gave both channels a fixed RST at every range change. On entry to the strong range, B's gate falls at the boundary, and an RST there would arm a diode that cannot report. B is re-armed by its own pre-arm 90 ns later.
 - **The in-window RST is half a cycle.** A photon that lands during a one-cycle in-window RST stays latched until RST falls and then needs a fresh re-arm, which gives 22 to 27 ns of dead time. With a 5 ns RST the same case gives 15.75 ns (sim deadtime tt, second photon in the window at 491.52 ns), and the worst photon of the sweep is 16.10 ns at slow_cold (whole signoff run).
+- **The comparator offset bench stays on the comparator leaf.** The offset row ramps s itself at 0.3 V/us, and s is a node inside the drawn channel, which a deck cannot drive once the channel is one extracted block. Driving D instead moves s about 600 times faster than D near the trip, so the comparator delay would swamp the offset. The extraction is capacitance only and adds no DC path, so the DC trip of each mismatch sample is that of the schematic comparator. mismatch_function (mc_channel) runs the whole extracted pixel.
+- **The layout draws the input pair and mirror as halves.** ABBA needs two parts of each device, so XM1 and XM2 of the comparator are each two 1 um parts and XM3 and XM4 two 0.5 um parts, joined in the layout. LVS adds parallel widths, and the extracted netlist carries both halves.
 - **The range pin is strong_range in the RTL,** because strong is a SystemVerilog keyword. The bench node keeps the name strong.
 - **The driver has no quench_n or reset input.** The two ports reached nothing inside the driver, and were dropped before the channel was drawn, so the layout carries no dead port.
 - **The sense load is two 0.5 um halves,** so that the layout can interleave them with a dummy at each end.
@@ -34,3 +37,5 @@ These notes record where the design left the plan and each design failure met on
 - **vcas branch starved at 1.08 V on slow transistors.** The first cascode bias fed vcas from a PMOS copy into an HV diode stacked on an LV diode. At ss and 1.08 V the two diodes took 1.065 V, left the PMOS 15 mV, and the branch carried 0.13 uA at -20 C and 0.46 uA at 85 C, under the start-up floor of 0.5 uA (make crossings, startup at ss_cold_fastpassives and ss_hot_low, and the same at slow_cold in a scratch run). Fix: one narrow, long HV diode (0.3 um by 2 um), whose Vgs tracks the sense cascode's and sits about 0.15 V above it. The branch now carries 0.81 uA at slow_cold (sim startup slow_cold).
 - **The planted bias-loop fault first went unseen.** With the cascode-gate branch fed from its own output, the transient start-up settled at a runaway current (8.0 uA in that branch, 3.9 uA in the ncas diode) rather than at zero, and a floor alone passed it (sim startup tt on the patched copy). Fix: each branch is also bounded at twice its nominal current, which the correct bias meets at every corner.
 - **A photon under the last in-window RST raced the delayed gate.** With the 1 um pull-up the delayed gate fell 2.76 ns after the gate at ff, 1.32 V and 85 C, and a photon during the RST that ends with the gate raised STOP 1.75 ns after RST fell on the schematic, and later once extracted. A photon 0.7 ns after the gate fell raced the same edge. Fix: the 1.5 um pull-up (4.08 ns), and pixel_modes now places both photons on each channel (scratch run of one pixel at fast_hot for the figures).
+- **STOP 2.97 ns after the onset on the first drawn floorplan.** The comparator's inner nodes (o1, o2, m) and raw ran across several rows of the first layout, and the extracted channel gave 2.74 ns at tt and 2.97 ns at slow_cold, against 1.41 ns and about 1.95 ns on the schematic without wire loads. Each femtofarad on o1, which the 6 uA half-tail slews, costs about 0.05 ns. Fix: the comparator's PMOS and NMOS rows face each other across one shared channel, the gain stage sits beside the pair, and the sense stage next to the pair. The drawn channel now gives 2.14 ns at tt, 2.54 ns at slow_cold and 1.83 ns at fast_hot (signoff run signoff/apagate_channel.toml).
+- **DRC on the first drawn cut.** NBL.a: the deck derives the buried layer from each n-well shrunk by 1 um, and that left slivers against the ntap PCell's own, so every well now reaches 1.3 um past its devices. pSD.b: neighbouring PMOS implants were 0.24 um apart, so each run of neighbouring PMOS shares one implant. Via1 spacing: stubs of one net arriving from both sides of a channel landed too close, so they share one via.
