@@ -16,6 +16,7 @@ vphoton_b photon_b 0 pwl(0 0 80n 0 80.02n 1 80.22n 1 80.24n 0)
 .tran 0.1n 110n
 .control
 set num_threads=1
+* The tail is probed by its name in the extracted channel, so this deck needs the drawn channel.
 save v(vdd) v(onset_a) v(onset_b) v(stop_a) v(stop_b) v(xpixel.vth) v(xpixel.xa.s) v(xpixel.xb.s) v(xpixel.xa.xcomparator_tail) v(xpixel.xb.xcomparator_tail)
 run
 meas tran supply find v(vdd) at=10n

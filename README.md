@@ -33,13 +33,15 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Average analog current, weak range at 1 Mcps (uA) | at most 60 | 54.78 | extracted channel, tt, 20 us Poisson, 24 photons, signoff run |
 | Missed and extra photons, weak range at 1 Mcps | 0 and 0 | 0 and 0 | same run |
 | HV current, same run (uA, reported only) | | 2.16 | same run |
+| Level shifter delay, rising and falling (ns) | | 0.77 and 0.22 | slow_cold, leaf schematics, sim level_shifter (make offrow) |
+| Driver alone, RST to diode within 150 mV (ns) | | 1.89 | slow_cold, leaf schematics, sim driver (make offrow) |
 | Drawn channel: DRC errors, LVS | 0, match | 0, match | channel run |
 | Drawn channel: avalanche to STOP (ns) | at most 3 | 2.14, 2.54, 1.84 | tt, slow_cold, fast_hot, channel run |
 | Drawn channel area (um2) | | 2146 (32.4 by 66.2 um) | channel run |
 | Worst avalanche to STOP over the six crossings (ns) | at most 3 | 2.68 | ss, 1.08 V, 85 C, crossings |
 | Driver quench with no avalanche, worst crossing (ns) | within the 5 ns that the strong range leaves | 4.01 | ss, 1.08 V, 85 C, driver leaf schematic, crossings |
 
-The first table and the figures marked "signoff run" come from the last whole sign-off run in this work tree before the fresh-clone CI run, which gave 12 of 20 rows met with the 8 others listed in signoff/pending. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run" come from the whole sign-off run that `bash .ci/run` made in a fresh clone (12 of 20 rows met, the 8 others listed in signoff/pending, the planted fault caught, 24 min 7 s of CI wall time on 8 cores). The run in the work tree before it gave the same figures. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 ## Commands
 

@@ -8,6 +8,7 @@ These notes record where the design left the plan and each design failure met on
 - The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0. This was checked in ngspice for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, including ng = 4, so the schematics give no junction areas.
 - Estimated wire loads are plain capacitors of 1 to 5 fF, each labelled. The leaves of the drawn channel lost theirs, and the channel is simulated as extracted (capacitance only). The bias block and the ladder keep their estimates, and the STOP route from the channel to the sequencer keeps a 5 fF estimate in spice/apagate_pixel.spice.
 - The extraction slows the long benches by about 1.9 times. Before every row moved to the extracted channel, pixel_weak at tt took 10 min 10 s of CPU on the schematics (sim pixel_weak tt, 54.61 uA, no photon missed) and 19 min 7 s with the channel extracted from an earlier drawn cut with longer comparator wiring (the same bench in a copy of the project, 54.82 uA, no photon missed). The machine was shared with other runs during both, so the wall times (10 min 20 s and 19 min 22 s) are only a guide.
+- The whole of `bash .ci/run` in a fresh clone took 24 min 7 s of wall time on 8 cores with the extracted channel, within the 30-minute aim.
 - The sequencer reaches the channels through dac_bridge outputs with 100 ps edges and two kit inverters each, and every bench-driven RST and GATE passes through the same buffer. The bench logic has its own supply, so the analog current is the pixel's alone.
 
 ## Departures from the plan
