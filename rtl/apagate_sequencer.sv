@@ -46,6 +46,7 @@ module apagate_sequencer (
     logic [1:0] gate, gate_next;
     logic [1:0] prearm, prearm_next;
     logic [1:0] fixed, fixed_next;
+    logic [1:0] armed;
     logic [3:0] holdoff_count;
 
     always_comb begin
@@ -60,8 +61,9 @@ module apagate_sequencer (
         prearm_next[0] = strong_next && cycle_next == LAST_CYCLE;
         prearm_next[1] = strong_next && cycle_next == HALF_CYCLE - 5'd1;
 
-        // A channel whose gate is low at the change waits for its pre-arm
-        fixed_next = range_change ? gate_next : 2'b00;
+        // An armed channel gets no fixed RST, so an avalanche in flight is never cut. A channel
+        // whose gate is low after the change waits for its pre-arm.
+        fixed_next = range_change ? gate_next & ~armed : 2'b00;
 
         holdoff_count = holdoff < MIN_HOLDOFF ? MIN_HOLDOFF : holdoff;
     end
@@ -153,6 +155,14 @@ module apagate_sequencer (
         assign trigger_rise = strong_mode && gate[ch] && gate_next[ch] &&
                               sample_fall && !rst_level[ch];
         assign trigger_fall = strong_mode && gate[ch] && sample_rise && !rst_level[ch];
+
+        // Armed at the boundary
+        // sample_rise is left out. Taken on the edge where an in-window RST rises, it still holds
+        // the STOP which that RST serves, and a STOP that is really waiting also shows in
+        // sample_fall. A STOP too late for sample_fall is sampled on the boundary itself and
+        // re-armed by the new range's own rule.
+        assign armed[ch] = started && gate[ch] && !rst_level[ch] && !sample_fall &&
+                           !sync_first && !sync_second && !holding;
 
         // RST output
         // RST must move on both clock edges, so it is the XOR of a rising-edge and a

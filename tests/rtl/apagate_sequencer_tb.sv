@@ -504,6 +504,107 @@ module apagate_sequencer_tb;
                      "in-window re-arm merged with the range-change RST on B");
     endtask
 
+    // Change the range at the next boundary that leaves time for the synchroniser
+    task automatic next_change(input bit to_strong, output realtime change);
+        change = next_boundary($realtime + 13 * CYCLE);
+        #(change - $realtime - 12 * CYCLE);
+        strong_range = to_strong;
+    endtask
+
+    // STOP on the channel that keeps its gate, at offset from the boundary
+    task automatic across_change(input bit to_strong, input realtime offset);
+        realtime change, stop_time, rise, width;
+        int ch = to_strong ? 0 : 1;
+        string range_name;
+        if (to_strong)
+            range_name = "strong";
+        else
+            range_name = "weak";
+        next_change(to_strong, change);
+        #(change + offset - $realtime);
+        stop_time = $realtime;
+        photon(ch);
+
+        // Expected RST: the fixed one, the in-window re-arm or the weak hold-off
+        if (to_strong) begin
+            rise = offset < -CYCLE / 2 ? change : next_edge(stop_time) + CYCLE / 2;
+            width = offset < -CYCLE / 2 ? CYCLE : CYCLE / 2;
+        end else if (offset < -CYCLE / 2) begin
+            rise = next_edge(stop_time) + CYCLE / 2;
+            width = rise < change - CYCLE / 2 ? CYCLE / 2 : change + CYCLE - rise;
+        end else begin
+            rise = next_rising(change) + 6.5 * CYCLE;
+            width = CYCLE;
+        end
+        #(change - $realtime + 10 * CYCLE);
+
+        expect_pulse(ch, stop_time - 2.0, change + 10 * CYCLE, rise, width,
+                     $sformatf("STOP %0.2f ns from the change to %s", offset, range_name));
+        check(rise - stop_time > CYCLE / 2,
+              $sformatf("RST %0.2f ns after STOP at the change to %s", rise - stop_time, range_name));
+        if (to_strong)
+            expect_none(1, change - 2 * CYCLE, change + 8 * CYCLE, "no RST on B before its pre-arm");
+        else
+            expect_pulse(0, change - 2 * CYCLE, change + 9 * CYCLE, change - CYCLE, 2 * CYCLE,
+                         "pre-arm merged with the range-change RST on A");
+    endtask
+
+    task automatic change_sweep();
+        holdoff = 4'd7;
+        for (int step = 0; step < 49; step++) begin
+            across_change(1'b1, -19.75 + 0.5 * step);
+            across_change(1'b0, -19.75 + 0.5 * step);
+        end
+    endtask
+
+    // Re-armed just before the change, then STOP 1.5 ns before the boundary
+    task automatic rearmed_before_change();
+        realtime change, first_stop, stop_time;
+
+        next_change(1'b1, change);
+        #(change - $realtime - 85.25);
+        first_stop = $realtime;
+        photon(0);
+        #(change - $realtime - 1.5);
+        stop_time = $realtime;
+        photon(0);
+        #(change - $realtime + 10 * CYCLE);
+        expect_pulse(0, first_stop, stop_time, change - 1.5 * CYCLE, CYCLE,
+                     "hold-off RST ending half a cycle before the change to strong");
+        expect_pulse(0, stop_time, change + 10 * CYCLE, change + CYCLE / 2, CYCLE / 2,
+                     "no fixed RST on a re-armed A, in-window re-arm after the change");
+
+        next_change(1'b0, change);
+        #(change - $realtime - 17.25);
+        first_stop = $realtime;
+        photon(1);
+        #(change - $realtime - 1.5);
+        stop_time = $realtime;
+        photon(1);
+        #(change - $realtime + 10 * CYCLE);
+        expect_pulse(1, first_stop, stop_time, change - CYCLE, CYCLE / 2,
+                     "in-window RST ending half a cycle before the change to weak");
+        expect_pulse(1, stop_time, change + 10 * CYCLE, change + 7.5 * CYCLE, CYCLE,
+                     "no fixed RST on a re-armed B, hold-off after the change");
+    endtask
+
+    // Hold-offs cut short by the change to strong
+    task automatic held_off_across_change();
+        realtime change, stop_time;
+        next_change(1'b1, change);
+        #(change - $realtime - 40.25);
+        stop_time = $realtime;
+        photon(0);
+        photon(1);
+        #(change - $realtime + 12 * CYCLE);
+        expect_pulse(0, stop_time, change + 12 * CYCLE, change, CYCLE,
+                     "fixed RST on A held off through the change");
+        expect_pulse(1, stop_time, change + 12 * CYCLE, change + 9 * CYCLE, 1.5 * CYCLE,
+                     "B held off through the change waits for its pre-arm");
+        next_change(1'b0, change);
+        #(change - $realtime + 10 * CYCLE);
+    endtask
+
     // RESET
     task automatic after_reset(input bit strong_start);
         realtime released, first;
@@ -568,6 +669,9 @@ module apagate_sequencer_tb;
 
         #(5 * CYCLE);
         weak_sweep(0, 7);
+        change_sweep();
+        rearmed_before_change();
+        held_off_across_change();
 
         after_reset(1'b1);
         strong_gates(2);

@@ -1,0 +1,16 @@
+apagate model parameters, strong range: A with B gated off, A's gate falling, B during its pre-arm
+vstrong strong 0 {vdd}
+vphoton photon 0 0
+.include parameters_strong_a.spice
+.include parameters_strong_b.spice
+
+.tran 0.5n 185n
+.control
+set num_threads=1
+save v(clk) v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(gate_a) v(xpixel.xa.xlogic_late) v(onset_b) v(stop_b) v(rst_b) v(apd_b) v(gate_b)
+run
+let late_a = v(xpixel.xa.xlogic_late)
+set wr_singlescale
+set wr_vecnames
+wrdata parameters_strong.dat clk onset_a stop_a rst_a apd_a gate_a late_a onset_b stop_b rst_b apd_b gate_b
+.endc

@@ -1,0 +1,16 @@
+apagate model parameters, weak range: A with B armed, then its hold-off RST
+vstrong strong 0 0
+vphoton photon 0 0
+.include parameters_weak_a.spice
+.include parameters_weak_b.spice
+
+.tran 0.5n 180n
+.control
+set num_threads=1
+save v(clk) v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(gate_a) v(xpixel.xa.xlogic_late) v(onset_b) v(stop_b) v(rst_b) v(apd_b) v(gate_b)
+run
+let late_a = v(xpixel.xa.xlogic_late)
+set wr_singlescale
+set wr_vecnames
+wrdata parameters_weak.dat clk onset_a stop_a rst_a apd_a gate_a late_a onset_b stop_b rst_b apd_b gate_b
+.endc

@@ -1,0 +1,251 @@
+source model/runner.tcl
+
+set model_build build/tests/model
+file mkdir $model_build
+
+# Unequal values throughout, so a swapped or doubled parameter moves some answer
+set model_values {
+    onset_ns 0.02 stop_armed_ns 2.0 stop_quenched_ns 3.0 stop_fall_ns 0.15 stop_after_rst_ns 2.3
+    quench_ns 3.5 quench_after_rst_ns 2.5 live_ns 0.8 rearm_armed_ns 1.8 rearm_quenched_ns 2.6
+    gate_delay_ns 3.5 gate_quench_ns 5.0 rst_rise_ns 0.45 rst_fall_ns 0.55 gate_rise_ns 0.4
+    gate_fall_ns 0.6 clock_rise_ns 0.05 clock_fall_ns 0.07 quenched_v 3.3 held_v 1.5
+    cathode_v 3.0 latch_v 0.1 band_v 0.15
+}
+
+proc write_text {path text} {
+    set sink [open $path w]
+    puts -nonewline $sink $text
+    close $sink
+    return $path
+}
+
+proc parameter_file {name values} {
+    set text ""
+    dict for {key value} $values {
+        append text "$key $value\n"
+    }
+    write_text [file join $::model_build $name] $text
+}
+
+# Built once for each run of the tests
+proc model_image {} {
+    set image [file join $::model_build apagate_pixel_bench.vvp]
+    if {![info exists ::model_built]} {
+        file delete -force $image
+        runner::build_model $image
+        set ::model_built 1
+    }
+    return $image
+}
+
+# Returns the model's output, or the error that vvp gave
+proc run_model {parameters args} {
+    runner::vvp [model_image] +parameters=$parameters {*}$args
+}
+
+proc near {value expected tolerance what} {
+    if {abs($value - $expected) > $tolerance} {
+        error "$what is $value, expected $expected"
+    }
+}
+
+# MODEL KNOWN ANSWERS
+# Weak range, A with B armed: STOP at onset plus stop_armed_ns. STOP sampled on the rising edge
+# at 90.05 ns, RST on the falling edge 6.5 cycles later at 155.07 ns, at the channel 0.45 ns after,
+# re-armed 1.8 ns later: 75.0 ns from the onset at 82.32 ns.
+test "model gives the weak-range STOP and dead time from its parameters" {
+    set parameters [parameter_file known.params $model_values]
+    write_text [file join $model_build one.photons] "82.3 a\n"
+    set dump [file join $model_build weak.dat]
+    run_model $parameters +strong=0 +photons=[file join $model_build one.photons] +end_ns=200 +dump=$dump
+    set table [events::read $dump]
+    near [expr {[lindex [events::signal $table stop_a 0.6 rising] 0] * 1e9}] 84.32 0.001 "STOP on A"
+    near [expr {[lindex [events::signal $table rst_a 0.6 rising] end] * 1e9}] 155.52 0.001 "hold-off RST on A"
+    lassign [lindex [runner::dead_times $dump 1.2] 0] onset channel dead
+    near $onset 82.32 0.001 "onset"
+    near $dead 75.0 0.001 "weak dead time"
+}
+
+# Strong range, B gated off: STOP 3.0 ns after the onset at 85.32 ns misses the falling edge at
+# 85.07 ns, so it is sampled at 90.05 ns and RST follows at 95.07 ns, at the channel 95.52 ns,
+# re-armed 2.6 ns later: 15.8 ns. Taking stop_armed_ns here instead would give 10.78 ns.
+test "model gives the strong-range dead time with the other channel quenched" {
+    set parameters [parameter_file known.params $model_values]
+    write_text [file join $model_build one.photons] "82.3 a\n"
+    set dump [file join $model_build strong.dat]
+    run_model $parameters +strong=1 +photons=[file join $model_build one.photons] +end_ns=200 +dump=$dump
+    lassign [lindex [runner::dead_times $dump 1.2] 0] onset channel dead
+    near $dead 15.8 0.001 "strong dead time"
+}
+
+# A photon during the in-window RST is held until RST falls, at the rising edge at 100.05 ns
+# plus 0.55 ns, then STOP follows 2.3 ns later, one STOP for each avalanche.
+test "model holds a photon during RST and draws one STOP after it" {
+    set parameters [parameter_file known.params $model_values]
+    write_text [file join $model_build two.photons] "82.3 a\n97.0 a\n"
+    set dump [file join $model_build held.dat]
+    set output [run_model $parameters +strong=1 +photons=[file join $model_build two.photons] +end_ns=200 +dump=$dump]
+    set table [events::read $dump]
+    near [expr {[lindex [events::signal $table stop_a 0.6 rising] 1] * 1e9}] [expr {100.05 + 0.55 + 2.3}] 0.001 "STOP after RST"
+    set counts [runner::counts $output]
+    if {[dict get $counts detected] != 2 || [dict get $counts extra] != 0} {
+        error "expected 2 detected and 0 extra, got $counts"
+    }
+}
+
+test "model stops on a missing parameter file" {
+    if {![catch {run_model [file join $model_build none.params] +strong=0 +rate_mcps=1 +count=1 +seed=1 +start_ns=0} message]} {
+        error "the model ran without its parameters"
+    }
+    if {![string match "*cannot open*none.params*" $message]} {
+        error "unclear message: $message"
+    }
+}
+
+test "model stops on a garbled parameter line" {
+    set values $model_values
+    dict set values stop_armed_ns 2.0ns
+    set parameters [parameter_file garbled.params $values]
+    if {![catch {run_model $parameters +strong=0 +rate_mcps=1 +count=1 +seed=1 +start_ns=0} message]} {
+        error "the model read 2.0ns as a number"
+    }
+    if {![string match "*stop_armed_ns 2.0ns*" $message]} {
+        error "unclear message: $message"
+    }
+}
+
+test "model stops on a missing or repeated parameter" {
+    set parameters [parameter_file short.params [dict remove $model_values held_v]]
+    if {![catch {run_model $parameters +strong=0 +rate_mcps=1 +count=1 +seed=1 +start_ns=0} message] ||
+        ![string match "*has no held_v*" $message]} {
+        error "a missing held_v was not reported: $message"
+    }
+    set parameters [write_text [file join $model_build twice.params] \
+        [join [lmap {key value} $model_values {list $key $value}] \n]\nlive_ns\ 0.9\n]
+    if {![catch {run_model $parameters +strong=0 +rate_mcps=1 +count=1 +seed=1 +start_ns=0} message] ||
+        ![string match "*live_ns given twice*" $message]} {
+        error "a repeated live_ns was not reported: $message"
+    }
+}
+
+# LIGHT AND RATIO
+# 5 Mcps on 13 ns gives 1/(1 + 0.065) = 93.90%; twice the dead time would give 88.50%
+test "fixed dead time on Poisson light gives 1/(1 + rate x dead time)" {
+    set image [file join $model_build fixed_dead_time.vvp]
+    if {[catch {exec iverilog -g2012 -s fixed_dead_time_tb -o $image model/apagate_light.sv \
+                    tests/model/fixed_dead_time_tb.sv 2>@1} message]} {
+        error "iverilog: $message"
+    }
+    set counts [runner::counts [runner::vvp $image +rate_mcps=5 +dead_ns=13 +count=12000 +seed=3]]
+    lassign [runner::ratio [dict get $counts detected] [dict get $counts photons]] percent low high
+    set expected [expr {100.0 / (1.0 + 5e6 * 13e-9)}]
+    if {$expected < $low || $expected > $high} {
+        error "expected $expected% inside $low to $high"
+    }
+    set doubled [expr {100.0 / (1.0 + 5e6 * 26e-9)}]
+    if {$doubled >= $low} {
+        error "the interval $low to $high does not exclude twice the dead time ($doubled%)"
+    }
+    if {[dict get $counts photons] != 12000} {
+        error "expected 12000 photons, got [dict get $counts photons]"
+    }
+}
+
+# 940 of 1000: p = 0.94, Wilson bounds 92.35% and 95.31%
+test "ratio gives the Wilson interval" {
+    lassign [runner::ratio 940 1000] percent low high
+    near $percent 94.0 1e-9 "ratio"
+    near $low 92.35 0.01 "lower bound"
+    near $high 95.31 0.01 "upper bound"
+    lassign [runner::ratio 1000 1000] percent low high
+    near $high 100.0 1e-9 "upper bound at 100%"
+}
+
+test "ratio refuses impossible counts" {
+    foreach {detected photons} {5 4 -1 10 3 0 x 10} {
+        if {![catch {runner::ratio $detected $photons}]} {
+            error "ratio accepted $detected of $photons"
+        }
+    }
+}
+
+test "counts needs every count and the closing line" {
+    set good "photons = 10\nlost = 1\nonsets = 9\ndetected = 9\nextra = 0\nmodel bench done\n"
+    set counts [runner::counts $good]
+    if {[dict get $counts detected] != 9 || [dict get $counts lost] != 1} {
+        error "wrong counts: $counts"
+    }
+    if {![catch {runner::counts [string map {"detected = 9\n" ""} $good]} message] ||
+        ![string match "*no detected count*" $message]} {
+        error "a missing count was not reported: $message"
+    }
+    if {![catch {runner::counts [string map {"model bench done\n" ""} $good]}]} {
+        error "output with no closing line was accepted"
+    }
+}
+
+# DEAD TIME COMPARISON
+test "dead error is the absolute difference of the means, in either order" {
+    set transistor {{10.0 a 12.0} {30.0 b 14.0}}
+    set model {{10.02 a 13.0} {30.01 b 15.0}}
+    lassign [runner::dead_error $transistor $model strong] measured modelled error
+    near $measured 13.0 1e-9 "transistor mean"
+    near $modelled 14.0 1e-9 "model mean"
+    near $error [expr {100.0 / 13.0}] 1e-9 "error"
+    lassign [runner::dead_error $model $transistor strong] measured modelled error
+    near $error [expr {100.0 / 14.0}] 1e-9 "error with the runs swapped"
+}
+
+test "dead error refuses onsets that do not match" {
+    set transistor {{10.0 a 12.0} {30.0 b 14.0}}
+    foreach model {{{10.0 a 12.0}} {{10.0 a 12.0} {30.0 a 14.0}} {{10.0 a 12.0} {30.5 b 14.0}}} {
+        if {![catch {runner::dead_error $transistor $model strong}]} {
+            error "accepted $model against $transistor"
+        }
+    }
+    if {![catch {runner::dead_error {} {} weak}]} {
+        error "accepted an empty run"
+    }
+}
+
+# PARAMETER MEASUREMENT
+# Clock source edges on whole 10 ns with the sequencer's edge 0.1 ns later, RST rising 0.5 ns
+# after a falling edge and falling 0.3 ns after a rising edge.
+test "clock offsets and launch delays keep rising and falling apart" {
+    set path [file join $model_build launch.dat]
+    set rows {}
+    foreach {time clk rst} {
+        0 0 0  10.09 0 0  10.11 1.2 0  15.09 1.2 0  15.11 0 0  15.59 0 0  15.61 0 1.2
+        20.09 0 1.2  20.11 1.2 1.2  20.39 1.2 1.2  20.41 1.2 0  25.09 1.2 0  25.11 0 0  30 0 0
+    } {
+        lappend rows [format "%.6e %s %s" [expr {$time * 1e-9}] $clk $rst]
+    }
+    write_text $path "time clk rst_a\n[join $rows \n]\n"
+    set table [events::read $path]
+    lassign [runner::clock_figures $table 1.2] clock rise fall
+    near $rise 0.1 1e-6 "rising offset"
+    near $fall 0.1 1e-6 "falling offset"
+    near [lindex [runner::launch_delays $table $clock rst_a rising 1.2] 0] 0.5 1e-6 "RST rising delay"
+    near [lindex [runner::launch_delays $table $clock rst_a falling 1.2] 0] 0.3 1e-6 "RST falling delay"
+}
+
+test "a missing edge stops the parameter measurement" {
+    if {![catch {runner::first_after 1e-9 {} "STOP on A"} message] || ![string match "*no STOP on A after*" $message]} {
+        error "a missing edge was not reported: $message"
+    }
+}
+
+# DECK ASSEMBLY
+test "decks drop the cells' own netlists and keep the bench parts" {
+    set text [runner::inline bench/sequenced.spice]
+    foreach wanted {".subckt apagate_pixel " ".subckt apagate_bench_apd " ".subckt apagate_bench_router "} {
+        if {[string first $wanted $text] < 0} {
+            error "the inlined fixture has no \"$wanted\""
+        }
+    }
+    foreach unwanted {".subckt apagate_channel " ".subckt apagate_bias " {$ROOT}} {
+        if {[string first $unwanted $text] >= 0} {
+            error "the inlined fixture still holds \"$unwanted\""
+        }
+    }
+}

@@ -40,3 +40,5 @@ These notes record where the design left the plan and each design failure met on
 - **A photon under the last in-window RST raced the delayed gate.** With the 1 um pull-up the delayed gate fell 2.76 ns after the gate at ff, 1.32 V and 85 C, and a photon during the RST that ends with the gate raised STOP 1.75 ns after RST fell on the schematic, and later once extracted. A photon 0.7 ns after the gate fell raced the same edge. Fix: the 1.5 um pull-up (4.08 ns), and pixel_modes now places both photons on each channel (scratch run of one pixel at fast_hot for the figures).
 - **STOP 2.97 ns after the onset on the first drawn floorplan.** The comparator's inner nodes (o1, o2, m) and raw ran across several rows of the first layout, and the extracted channel gave 2.74 ns at tt and 2.97 ns at slow_cold, against 1.41 ns and about 1.95 ns on the schematic without wire loads. Each femtofarad on o1, which the 6 uA half-tail slews, costs about 0.05 ns. Fix: the comparator's PMOS and NMOS rows face each other across one shared channel, the gain stage sits beside the pair, and the sense stage next to the pair. The drawn channel now gives 2.14 ns at tt, 2.54 ns at slow_cold and 1.83 ns at fast_hot (signoff run signoff/apagate_channel.toml).
 - **DRC on the first drawn cut.** NBL.a: the deck derives the buried layer from each n-well shrunk by 1 um, and that left slivers against the ntap PCell's own, so every well now reaches 1.3 um past its devices. pSD.b: neighbouring PMOS implants were 0.24 um apart, so each run of neighbouring PMOS shares one implant. Via1 spacing: stubs of one net arriving from both sides of a channel landed too close, so they share one via.
+- **A range change cut an avalanche in flight.** The fixed RST went to every channel whose gate was high after a range change. With light across both changes, a photon on armed A 1.7 ns before the change to the strong range raised STOP 0.43 ns after the boundary, the fixed RST reached the channel 0.15 ns later, the diode stayed latched through it, and STOP rose again 13.6 ns after the boundary with no new photon. On B, 1.2 ns before the change to the weak range, RST came before STOP, so the photon had no STOP in its window and its late STOP 13.8 ns after the boundary counted as extra (sim pixel_modes tt on the earlier RTL in a copy of the project, missed 1, extra 2). Fix: an armed channel gets no fixed RST at a range change, and a STOP too late for the last sample before the boundary is re-armed by the new range's own rule. A is now re-armed 10.2 ns after its STOP and B's hold-off RST follows its STOP by 74.7 ns (sim pixel_modes tt, missed 0, extra 0).
+- **A first cut of the armed test gave a second RST after an in-window re-arm.** It also counted sample_rise, which is loaded on the edge where an in-window RST rises and so still showed the STOP that RST served. A channel re-armed half a cycle before the change to the weak range got a fixed RST at the boundary as well (11 failures of the RTL bench on a scratch copy). Fix: sample_rise is left out, because a STOP that is still waiting also shows in sample_fall.

@@ -28,7 +28,7 @@ Times are measured from the clock edges at the sequencer. Clock-to-output comes 
 | In-window re-arm | strong | on the second clock edge, of either polarity, after STOP rises | half a cycle later |
 | Pre-arm A | strong | on the rising edge that starts cycle 19 | on the falling edge in cycle 0 |
 | Pre-arm B | strong | on the rising edge that starts cycle 9 | on the falling edge in cycle 10 |
-| Fixed | reset release and range change | on the boundary | on the next rising edge |
+| Fixed | reset release, and a range change for a channel that is not armed | on the boundary | on the next rising edge |
 
 | Gate | Weak range | Strong range | Reset |
 |---|---|---|---|
@@ -50,12 +50,26 @@ From the STOP edge to the hold-off RST we get (holdoff - 0.5) to (holdoff + 0.5)
 
 While rst_n is low every output is low, so both channels are held quenched. The release passes through two flops, and the first boundary is the third rising edge after rst_n rises. The strong_range synchroniser is not reset, so the first period already uses the pin. Benches must start with rst_n low, because the outputs are unknown before the first reset.
 
-At the first boundary after release, and at every boundary where the range changes, a fixed RST of one cycle goes to each channel whose gate is high after that boundary. On entering the strong range this is channel A only. B's gate falls at the boundary and B is re-armed by its own pre-arm 90 ns later, because an RST on a gated channel would arm a diode that cannot report. For the same reason a weak-range hold-off RST on B that falls due in the half cycle before a change to the strong range is dropped.
+At the first boundary after release a fixed RST of one cycle goes to each channel whose gate is high. This re-arms a channel that an HV-first power-up left quenched.
+
+At a boundary where the range changes, the fixed RST goes only to a channel whose gate is high after the boundary and that is not armed. We take a channel as armed when its gate was high before the boundary, its RST is low, and neither sample_fall nor the weak-range synchroniser and hold-off counter hold a STOP. An armed channel can have a photon in flight, and an RST on it would cut the avalanche. The diode then stays latched through RST and raises a second STOP with no new photon. So an armed channel gets no RST at the boundary. If its STOP comes in the last half cycle or later, it is sampled on the boundary or after it and re-armed by the new range's own rule. A channel that is not armed has fired and would lose the re-arm of the old range, and its fixed RST comes at least two clock edges after the sampled STOP, as an in-window re-arm would.
+
+sample_rise is left out of the test. The sample taken on the edge where an in-window RST rises still shows the STOP which that RST serves, so a channel re-armed half a cycle before the boundary would get a second RST. A STOP that is really waiting is also in sample_fall.
+
+| Change | Channel | Armed | Not armed |
+|---|---|---|---|
+| weak to strong | A | no RST, a late STOP gets the in-window re-arm | fixed RST |
+| weak to strong | B | gate falls, pre-arm 90 ns later | gate falls, pre-arm 90 ns later |
+| strong to weak | A | never armed (gate low before) | pre-arm and fixed RST merged |
+| strong to weak | B | no RST, a late STOP gets the hold-off | fixed RST |
+
+B is left to its pre-arm on entering the strong range because an RST on a gated channel would arm a diode that cannot report. For the same reason a weak-range hold-off RST on B that falls due in the half cycle before a change to the strong range is dropped. On leaving the strong range, a STOP on B in the last half cycle is first counted on the rising edge after the boundary, so its hold-off RST follows it by 75 to 80 ns for a hold-off of 7.
 
 Pulses that meet on one channel merge into one:
 
 - On leaving the strong range, A's pre-arm and the fixed RST run together, so rst_a is high from cycle 19 to the end of cycle 0 (20 ns).
 - A hold-off RST on A that starts half a cycle before a change to the strong range runs on into the fixed RST (15 ns).
+- An in-window re-arm on B that starts half a cycle before the change to the weak range runs on into the fixed RST (15 ns).
 - An in-window re-arm on B that lands on the boundary out of the strong range is absorbed by the fixed RST.
 
 ## Co-simulation
@@ -78,4 +92,8 @@ tests/rtl/apagate_sequencer_tb.sv drives the RTL in Icarus with a behavioural ch
 - the strong gate pattern, both pre-arms, the in-window re-arm for 20 STOP phases on each channel, re-detection after a photon during it, and STOP held through it for RST starting on either edge;
 - a photon under the pre-arm tail, the last re-arm that ends with the gate, the dropped re-arm at the gate's fall and STOP with the gate low;
 - both range changes, with the merged pulses listed above, and release from reset into each range;
+- a STOP on the channel that keeps its gate at 49 phases from 19.75 ns before to 4.25 ns after each range change, each giving one RST more than half a cycle after STOP (fixed, in-window or hold-off, as listed above) and nothing at the boundary when the channel was armed;
+- a channel re-armed just before each change and then fired 1.5 ns before the boundary, and hold-offs on both channels cut short by the change to the strong range;
 - outputs that are known once rst_n has been low for one cycle, that move only on clock edges and never twice in one time step, and no RST on a gated channel apart from the pre-arm.
+
+The reset test (signoff bench seq_reset) is tests/rtl/apagate_sequencer_reset_tb.sv, built and run by bench/seq_reset.tcl. It holds rst_n low for ten cycles with the clock running and the inputs at known levels, releases it, and from one cycle later checks every output for an unknown value each half cycle. Each output is reduced on its own, because Icarus 13 returns 1 from $isunknown on a concatenation of known nets. STOP on both channels and the range pin move through both ranges, including a second reset while A's pre-arm is high and a STOP on B 1.5 ns before the change to the weak range. The script prints unknown_outputs, the number of outputs seen unknown, and fails if the build or the run fails, the bench reports a failure, or its count line is missing. tests/unit/seq_reset.test.tcl runs it on the RTL (0), on copies whose RST flops (2) or period counter (4) lose their reset, and on broken inputs.
