@@ -15,8 +15,7 @@ package apagate_model;
     real quench_ns;             // onset to the end of the avalanche
     real quench_after_rst_ns;   // RST falling to the end of a held avalanche
     real live_ns;               // RST at the channel to the diode able to latch again
-    real rearm_armed_ns;        // RST at the channel to re-armed, other channel armed
-    real rearm_quenched_ns;     // RST at the channel to re-armed, other channel quenched
+    real rearm_ns;              // RST at the channel to re-armed
     real gate_delay_ns;         // gate falling to the delayed gate falling
     real gate_quench_ns;        // gate falling to the diode unable to latch
     real rst_rise_ns;           // sequencer clock edge to RST rising at the channel
@@ -31,7 +30,7 @@ package apagate_model;
     real latch_v;               // least excess bias that latches an avalanche
     real band_v;                // re-armed within this of 0 V
 
-    localparam int COUNT = 23;
+    localparam int COUNT = 22;
     bit loaded = 0;
 
     function automatic string name_of(input int index);
@@ -44,21 +43,20 @@ package apagate_model;
             5:  return "quench_ns";
             6:  return "quench_after_rst_ns";
             7:  return "live_ns";
-            8:  return "rearm_armed_ns";
-            9:  return "rearm_quenched_ns";
-            10: return "gate_delay_ns";
-            11: return "gate_quench_ns";
-            12: return "rst_rise_ns";
-            13: return "rst_fall_ns";
-            14: return "gate_rise_ns";
-            15: return "gate_fall_ns";
-            16: return "clock_rise_ns";
-            17: return "clock_fall_ns";
-            18: return "quenched_v";
-            19: return "held_v";
-            20: return "cathode_v";
-            21: return "latch_v";
-            22: return "band_v";
+            8:  return "rearm_ns";
+            9:  return "gate_delay_ns";
+            10: return "gate_quench_ns";
+            11: return "rst_rise_ns";
+            12: return "rst_fall_ns";
+            13: return "gate_rise_ns";
+            14: return "gate_fall_ns";
+            15: return "clock_rise_ns";
+            16: return "clock_fall_ns";
+            17: return "quenched_v";
+            18: return "held_v";
+            19: return "cathode_v";
+            20: return "latch_v";
+            21: return "band_v";
             default: return "";
         endcase
     endfunction
@@ -73,21 +71,20 @@ package apagate_model;
             5:  quench_ns = value;
             6:  quench_after_rst_ns = value;
             7:  live_ns = value;
-            8:  rearm_armed_ns = value;
-            9:  rearm_quenched_ns = value;
-            10: gate_delay_ns = value;
-            11: gate_quench_ns = value;
-            12: rst_rise_ns = value;
-            13: rst_fall_ns = value;
-            14: gate_rise_ns = value;
-            15: gate_fall_ns = value;
-            16: clock_rise_ns = value;
-            17: clock_fall_ns = value;
-            18: quenched_v = value;
-            19: held_v = value;
-            20: cathode_v = value;
-            21: latch_v = value;
-            22: band_v = value;
+            8:  rearm_ns = value;
+            9:  gate_delay_ns = value;
+            10: gate_quench_ns = value;
+            11: rst_rise_ns = value;
+            12: rst_fall_ns = value;
+            13: gate_rise_ns = value;
+            14: gate_fall_ns = value;
+            15: clock_rise_ns = value;
+            16: clock_fall_ns = value;
+            17: quenched_v = value;
+            18: held_v = value;
+            19: cathode_v = value;
+            20: latch_v = value;
+            21: band_v = value;
         endcase
     endtask
 
@@ -186,8 +183,8 @@ package apagate_model;
         if (held_v >= threshold || held_v <= band_v)
             $fatal(1, "model parameters: %s: held_v %.3f V lies outside %.3f to %.3f V", path, held_v,
                    band_v, threshold);
-        if (live_ns <= 0 || rearm_armed_ns <= live_ns || rearm_quenched_ns <= live_ns)
-            $fatal(1, "model parameters: %s: re-arm times must exceed live_ns > 0", path);
+        if (live_ns <= 0 || rearm_ns <= live_ns)
+            $fatal(1, "model parameters: %s: rearm_ns must exceed live_ns > 0", path);
         if (gate_quench_ns <= gate_delay_ns)
             $fatal(1, "model parameters: %s: gate_quench_ns must exceed gate_delay_ns", path);
         if (quench_ns <= 0 || quench_after_rst_ns <= 0 || stop_armed_ns <= 0 || stop_quenched_ns <= 0 ||
@@ -268,7 +265,7 @@ module apagate_channel_model
 
     // Re-arm falls from quenched_v, passes the latching threshold after live_ns and enters the
     // band after rearm_ns, which fixes both its start and its time constant.
-    task automatic rearm_segment(input realtime from, input real rearm_ns);
+    task automatic rearm_segment(input realtime from);
         real threshold, tau;
         realtime start;
         threshold = cathode_v - latch_v;
@@ -309,8 +306,8 @@ module apagate_channel_model
             segment(t, held_v, held_v, 0.0);
         end else begin
             state    = REARMING;
-            armed_at = t + (other_armed ? rearm_armed_ns : rearm_quenched_ns);
-            rearm_segment(t, armed_at - t);
+            armed_at = t + rearm_ns;
+            rearm_segment(t);
         end
     endtask
 

@@ -39,14 +39,14 @@ proc runner::weak_photons {} {
     return $photons
 }
 
-# One photon for each parameter: A with B armed and then its hold-off, in the weak range. In the
-# strong range, A with B gated off and its in-window re-arm, A's gate falling, and B during its
-# pre-arm RST.
+# Weak range: A with B armed, then A's hold-off RST, and B during its own hold-off RST. Strong
+# range: A's gate falling with A armed, and B with A gated off. No parameter is taken from the
+# 5 ns in-window RST, so a channel that fails to recover from it shows up in the comparison.
 proc runner::parameter_photons {range} {
     if {$range eq "weak"} {
-        return {{82.3 a}}
+        return {{82.3 a} {100.0 b} {178.0 b}}
     }
-    return {{82.3 a} {162.0 b}}
+    return {{182.0 b}}
 }
 
 proc runner::photon_source {photons channel node path} {
@@ -264,7 +264,7 @@ proc runner::parameters {weak strong vdd} {
     set half [expr {$vdd / 2.0}]
     set threshold [expr {$cathode_v - $latch_v}]
 
-    # Weak range: A fires with B armed, then its hold-off RST
+    # Weak range: A fires with B armed, then its hold-off RST, then B during its hold-off RST
     lassign [clock_figures $weak $vdd] clock clock_rise clock_fall
     set photon 82.3e-9
     set onset [first_after $photon [edges $weak onset_a 0.5 rising] "onset on A"]
@@ -278,31 +278,30 @@ proc runner::parameters {weak strong vdd} {
     dict set p quench_ns [expr {($end - $onset) * 1e9}]
     dict set p stop_fall_ns [expr {($stop_low - $reset) * 1e9}]
     dict set p live_ns [expr {($live - $reset) * 1e9}]
-    dict set p rearm_armed_ns [rearm_of $weak a $onset $vdd]
+    dict set p rearm_ns [rearm_of $weak a $onset $vdd]
     dict set p quenched_v [value_at $weak apd_a [expr {$reset - 1e-9}]]
+    set photon 178.0e-9
+    set onset [first_after $photon [edges $weak onset_b 0.5 rising] "onset on B"]
+    set release [first_after $onset [edges $weak rst_b $half falling] "RST falling on B"]
+    set stop [first_after $release [edges $weak stop_b $half rising] "STOP on B after RST"]
+    set end [first_after $release [edges $weak onset_b 0.5 falling] "held avalanche end on B"]
+    dict set p stop_after_rst_ns [expr {($stop - $release) * 1e9}]
+    dict set p quench_after_rst_ns [expr {($end - $release) * 1e9}]
+    dict set p held_v [value_at $weak apd_b [expr {$release - 0.2e-9}]]
     set rst_rise [launch_delays $weak $clock {rst_a rst_b} rising $vdd]
     set rst_fall [launch_delays $weak $clock {rst_a rst_b} falling $vdd]
 
-    # Strong range: A with B gated off, its in-window re-arm, its gate falling, B during RST
+    # Strong range: A's gate falls with A armed, then B fires with A gated off
     lassign [clock_figures $strong $vdd] strong_clock
-    set photon 82.3e-9
-    set onset [first_after $photon [edges $strong onset_a 0.5 rising] "onset on A"]
-    set stop [first_after $onset [edges $strong stop_a $half rising] "STOP on A"]
-    dict set p stop_quenched_ns [expr {($stop - $onset) * 1e9}]
-    dict set p rearm_quenched_ns [rearm_of $strong a $onset $vdd]
-    set gate [first_after $stop [edges $strong gate_a $half falling] "gate falling on A"]
+    set gate [first_after 100e-9 [edges $strong gate_a $half falling] "gate falling on A"]
     set late [first_after $gate [edges $strong late_a $half falling] "delayed gate falling on A"]
     set dead [first_after $gate [edges $strong apd_a $threshold rising] "A unable to latch"]
     dict set p gate_delay_ns [expr {($late - $gate) * 1e9}]
     dict set p gate_quench_ns [expr {($dead - $gate) * 1e9}]
-    set photon 162.0e-9
+    set photon 182.0e-9
     set onset [first_after $photon [edges $strong onset_b 0.5 rising] "onset on B"]
-    set release [first_after $onset [edges $strong rst_b $half falling] "RST falling on B"]
-    set stop [first_after $release [edges $strong stop_b $half rising] "STOP on B after RST"]
-    set end [first_after $release [edges $strong onset_b 0.5 falling] "held avalanche end on B"]
-    dict set p stop_after_rst_ns [expr {($stop - $release) * 1e9}]
-    dict set p quench_after_rst_ns [expr {($end - $release) * 1e9}]
-    dict set p held_v [value_at $strong apd_b [expr {$release - 0.2e-9}]]
+    set stop [first_after $onset [edges $strong stop_b $half rising] "STOP on B"]
+    dict set p stop_quenched_ns [expr {($stop - $onset) * 1e9}]
     lappend rst_rise {*}[launch_delays $strong $strong_clock {rst_a rst_b} rising $vdd]
     lappend rst_fall {*}[launch_delays $strong $strong_clock {rst_a rst_b} falling $vdd]
     set gate_rise [launch_delays $strong $strong_clock {gate_a gate_b} rising $vdd]
@@ -343,25 +342,30 @@ proc runner::dead_times {path vdd} {
     return [lsort -real -index 0 $result]
 }
 
-# Each model onset must meet a transistor onset on the same channel
+# Each run's mean over its own onsets. A photon that fires one run and not the other is counted
+# as unmatched, and its run keeps the dead time that it shows, such as a channel that failed to
+# re-arm until its next pre-arm.
 proc runner::dead_error {transistor model range} {
     variable match_ns
-    if {[llength $transistor] == 0} {
-        error "$range range: no onset on the transistors"
+    if {[llength $transistor] == 0 || [llength $model] == 0} {
+        error "$range range: no onset on the [expr {[llength $transistor] ? "model" : "transistors"}]"
     }
-    if {[llength $transistor] != [llength $model]} {
-        error "$range range: [llength $transistor] onsets on the transistors, [llength $model] in the model"
-    }
-    foreach left $transistor right $model {
-        lassign $left onset channel
-        lassign $right model_onset model_channel
-        if {$channel ne $model_channel || abs($onset - $model_onset) > $match_ns} {
-            error "$range range: onset at [format %.3f $onset] ns on $channel has no model onset within $match_ns ns"
+    set unmatched 0
+    foreach record $transistor {
+        lassign $record onset channel
+        set found 0
+        foreach other $model {
+            if {[lindex $other 1] eq $channel && abs([lindex $other 0] - $onset) <= $match_ns} {
+                set found 1
+                break
+            }
         }
+        incr unmatched [expr {!$found}]
     }
+    incr unmatched [expr {[llength $model] - ([llength $transistor] - $unmatched)}]
     set measured [mean [lmap record $transistor {lindex $record 2}] "dead time"]
     set modelled [mean [lmap record $model {lindex $record 2}] "dead time"]
-    return [list $measured $modelled [expr {100.0 * abs($modelled - $measured) / $measured}]]
+    return [list $measured $modelled [expr {100.0 * abs($modelled - $measured) / $measured}] $unmatched]
 }
 
 # DETECTION
@@ -483,8 +487,9 @@ proc runner::main {} {
         vvp apagate_pixel_bench.vvp +strong=[expr {$range eq "strong"}] +photons=record_$range.photons \
             +end_ns=$end +dump=model_$range.dat +vdd=$vdd
         lassign [dead_error [dead_times record_$range.dat $vdd] [dead_times model_$range.dat $vdd] $range] \
-            measured modelled error
-        lappend figures dead_${range}_ns $measured dead_${range}_model_ns $modelled dead_err_${range}_pct $error
+            measured modelled error unmatched
+        lappend figures dead_${range}_ns $measured dead_${range}_model_ns $modelled dead_err_${range}_pct $error \
+            unmatched_${range}_onsets $unmatched
         lappend errors $error
     }
     lappend figures dead_err_pct [tcl::mathfunc::max {*}$errors]

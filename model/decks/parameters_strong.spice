@@ -1,10 +1,10 @@
-apagate model parameters, strong range: A with B gated off, A's gate falling, B during its pre-arm
+apagate model parameters, strong range: A's gate falling with A armed, B with A gated off
 vstrong strong 0 {vdd}
 vphoton photon 0 0
 .include parameters_strong_a.spice
 .include parameters_strong_b.spice
 
-.tran 0.5n 185n
+.tran 0.5n 190n
 .control
 set num_threads=1
 save v(clk) v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(gate_a) v(xpixel.xa.xlogic_late) v(onset_b) v(stop_b) v(rst_b) v(apd_b) v(gate_b)

@@ -1,10 +1,10 @@
-apagate model parameters, weak range: A with B armed, then its hold-off RST
+apagate model parameters, weak range: A with B armed and its hold-off RST, B during its own hold-off RST
 vstrong strong 0 0
 vphoton photon 0 0
 .include parameters_weak_a.spice
 .include parameters_weak_b.spice
 
-.tran 0.5n 180n
+.tran 0.5n 200n
 .control
 set num_threads=1
 save v(clk) v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(gate_a) v(xpixel.xa.xlogic_late) v(onset_b) v(stop_b) v(rst_b) v(apd_b) v(gate_b)

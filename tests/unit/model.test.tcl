@@ -6,7 +6,7 @@ file mkdir $model_build
 # Unequal values throughout, so a swapped or doubled parameter moves some answer
 set model_values {
     onset_ns 0.02 stop_armed_ns 2.0 stop_quenched_ns 3.0 stop_fall_ns 0.15 stop_after_rst_ns 2.3
-    quench_ns 3.5 quench_after_rst_ns 2.5 live_ns 0.8 rearm_armed_ns 1.8 rearm_quenched_ns 2.6
+    quench_ns 3.5 quench_after_rst_ns 2.5 live_ns 0.8 rearm_ns 2.6
     gate_delay_ns 3.5 gate_quench_ns 5.0 rst_rise_ns 0.45 rst_fall_ns 0.55 gate_rise_ns 0.4
     gate_fall_ns 0.6 clock_rise_ns 0.05 clock_fall_ns 0.07 quenched_v 3.3 held_v 1.5
     cathode_v 3.0 latch_v 0.1 band_v 0.15
@@ -52,7 +52,7 @@ proc near {value expected tolerance what} {
 # MODEL KNOWN ANSWERS
 # Weak range, A with B armed: STOP at onset plus stop_armed_ns. STOP sampled on the rising edge
 # at 90.05 ns, RST on the falling edge 6.5 cycles later at 155.07 ns, at the channel 0.45 ns after,
-# re-armed 1.8 ns later: 75.0 ns from the onset at 82.32 ns.
+# re-armed 2.6 ns later: 75.8 ns from the onset at 82.32 ns.
 test "model gives the weak-range STOP and dead time from its parameters" {
     set parameters [parameter_file known.params $model_values]
     write_text [file join $model_build one.photons] "82.3 a\n"
@@ -63,7 +63,7 @@ test "model gives the weak-range STOP and dead time from its parameters" {
     near [expr {[lindex [events::signal $table rst_a 0.6 rising] end] * 1e9}] 155.52 0.001 "hold-off RST on A"
     lassign [lindex [runner::dead_times $dump 1.2] 0] onset channel dead
     near $onset 82.32 0.001 "onset"
-    near $dead 75.0 0.001 "weak dead time"
+    near $dead 75.8 0.001 "weak dead time"
 }
 
 # Strong range, B gated off: STOP 3.0 ns after the onset at 85.32 ns misses the falling edge at
@@ -188,23 +188,25 @@ test "counts needs every count and the closing line" {
 test "dead error is the absolute difference of the means, in either order" {
     set transistor {{10.0 a 12.0} {30.0 b 14.0}}
     set model {{10.02 a 13.0} {30.01 b 15.0}}
-    lassign [runner::dead_error $transistor $model strong] measured modelled error
+    lassign [runner::dead_error $transistor $model strong] measured modelled error unmatched
     near $measured 13.0 1e-9 "transistor mean"
     near $modelled 14.0 1e-9 "model mean"
     near $error [expr {100.0 / 13.0}] 1e-9 "error"
+    near $unmatched 0 0 "unmatched onsets"
     lassign [runner::dead_error $model $transistor strong] measured modelled error
     near $error [expr {100.0 / 14.0}] 1e-9 "error with the runs swapped"
 }
 
-test "dead error refuses onsets that do not match" {
-    set transistor {{10.0 a 12.0} {30.0 b 14.0}}
-    foreach model {{{10.0 a 12.0}} {{10.0 a 12.0} {30.0 a 14.0}} {{10.0 a 12.0} {30.5 b 14.0}}} {
-        if {![catch {runner::dead_error $transistor $model strong}]} {
-            error "accepted $model against $transistor"
-        }
-    }
-    if {![catch {runner::dead_error {} {} weak}]} {
-        error "accepted an empty run"
+# A transistor channel that stays quenched misses two photons and shows one long dead time
+test "dead error keeps each run's own onsets and counts those that do not match" {
+    set transistor {{10.0 a 110.0} {130.0 a 12.0}}
+    set model {{10.0 a 12.0} {50.0 a 12.0} {90.0 a 12.0} {130.0 b 12.0}}
+    lassign [runner::dead_error $transistor $model strong] measured modelled error unmatched
+    near $measured 61.0 1e-9 "transistor mean"
+    near $modelled 12.0 1e-9 "model mean"
+    near $unmatched 4 0 "unmatched onsets"
+    if {![catch {runner::dead_error {} $model weak}] || ![catch {runner::dead_error $transistor {} weak}]} {
+        error "accepted a run with no onset"
     }
 }
 

@@ -16,7 +16,7 @@ These notes record where the design left the plan and each design failure met on
 - **STOP is also cleared by RST.** The quench logic computes STOP = raw and GATE and not RST. At the first period boundary and at a change back to the weak range, a gate rises in the same clock edge as the fixed RST, while the diode is still quenched and raw is high. Without the RST term a short STOP could appear before the precharge clears raw. With it, STOP also falls within 0.3 ns of RST (sim mc_channel at 1.08 V and -20 C, clear_a minus reset_a), so the sequencer never samples a stale STOP after RST.
 - **The channel acts on a falling gate 4 to 10 ns late.** The quench logic passes GATE through a delay cell that is slow on the falling edge (about 0.2 ns on the rising edge), and both the forced quench and the STOP mask use the delayed gate. A photon that lands just before its channel's gate falls then still raises STOP, because its raw edge comes before the delayed mask. The forced quench raises raw only after the level shifter, driver, sense stage and comparator have all switched, so a gate-forced quench still never gives a STOP. The rising edge is not delayed, so the gate is high well before the pre-arm RST falls. The cell's pull-up was lengthened from 1 um to 1.5 um (see the failures below), which gives 4.08 ns at ff, 1.32 V and 85 C and 9.5 ns at ss, 1.08 V and 85 C.
 - **The cascode gates have a branch of their own.** The first cut dropped the pbias cascode, because its gate sat on vcas, which pbias itself fed, and that loop settled at zero current. The mirror is a cascode mirror again, built so that no bias node feeds its own source. The reference and the pbias copy are NMOS pairs under a common cascode gate ncas (wide-swing, with the reference drain at about 0.2 V). ncas and vcas are set by a separate 1 uA branch, an NMOS copy of nbias into a PMOS diode (pc), so with ncas at 0 V the bench current lifts nbias, the pc branch conducts and ncas rises. The comparator tails stay plain for headroom. The cascode leaves the sense-load current within 2.0 to 2.4 uA over the three corners, against 2.0 to 2.9 uA with plain mirrors (scratch run of the bias block alone). The start-up bench prints each of the six branch currents and requires each between half and twice its nominal value.
-- **The fixed RST goes to the channels whose gate is high.** The plan gave both channels a fixed RST at every range change. On entry to the strong range, B's gate falls at the boundary, and an RST there would arm a diode that cannot report. B is re-armed by its own pre-arm 90 ns later.
+- **The fixed RST at a range change goes only to a channel whose gate is high after the boundary and that is not armed.** On entry to the strong range, B's gate falls at the boundary, and an RST there would arm a diode that cannot report, so B is re-armed by its own pre-arm 90 ns later. An armed channel can have a photon in flight, and an RST on it would cut the avalanche (the range-change failure below). doc/sequencer.md gives the test for armed.
 - **The in-window RST is half a cycle.** A photon that lands during a one-cycle in-window RST stays latched until RST falls and then needs a fresh re-arm, which gives 22 to 27 ns of dead time. With a 5 ns RST the same case gives 15.75 ns (sim deadtime tt, second photon in the window at 491.52 ns), and the worst photon of the sweep is 16.10 ns at slow_cold (whole signoff run).
 - **The comparator offset bench stays on the comparator leaf.** The offset row ramps s itself at 0.3 V/us, and s is a node inside the drawn channel, which a deck cannot drive once the channel is one extracted block. Driving D instead moves s about 600 times faster than D near the trip, so the comparator delay would swamp the offset. The extraction is capacitance only and adds no DC path, so the DC trip of each mismatch sample is that of the schematic comparator. mismatch_function (mc_channel) runs the whole extracted pixel.
 - **The layout draws the input pair and mirror as halves.** ABBA needs two parts of each device, so XM1 and XM2 of the comparator are each two 1 um parts and XM3 and XM4 two 0.5 um parts, joined in the layout. LVS adds parallel widths, and the extracted netlist carries both halves.
