@@ -159,11 +159,9 @@ module seq_bench;
 
     // One photon on an armed channel, which must draw STOP within the window
     task automatic detect(input int ch, input string what);
-        realtime start;
         int earlier;
         check(armed[ch] && !rst_channel[ch], $sformatf("channel %0d not armed for %s", ch, what));
         earlier = ch == 0 ? pixel.channel_a.detections : pixel.channel_b.detections;
-        start = $realtime;
         photon(ch);
         wait_stop(ch, STOP_WINDOW + onset_ns);
         check(stop[ch] && (ch == 0 ? pixel.channel_a.detections : pixel.channel_b.detections) == earlier + 1,
@@ -209,24 +207,21 @@ module seq_bench;
         end
     endtask
 
-    task automatic weak_during_rst(input int ch);
-        realtime start;
-        holdoff = 4'd7;
-        #(3 * CYCLE);
-        detect(ch, "weak photon before its hold-off RST");
+    // A photon during the RST that follows a detection draws a STOP after RST falls
+    task automatic during_rst(input int ch, input realtime limit, input string which);
+        detect(ch, $sformatf("photon before a %s RST", which));
         wait (rst_channel[ch]);
-        #(live_ns + 1.0);
+        #(live_ns + 0.5);
         photon(ch);
         wait (!rst_channel[ch]);
         wait_stop(ch, STOP_WINDOW);
-        check(stop[ch], $sformatf("channel %0d: photon during the hold-off RST drew no STOP after it", ch));
-        wait_armed(ch, 100.0, "a photon during the hold-off RST");
+        check(stop[ch], $sformatf("channel %0d: photon during the %s RST drew no STOP after it", ch, which));
+        wait_armed(ch, limit, $sformatf("a photon during the %s RST", which));
     endtask
 
     // STRONG RANGE
     // Photons in each window, one during an in-window RST, and one at each gate switch
     task automatic strong_window(input int ch, input realtime window);
-        realtime gate_fall;
         for (int k = 0; k < 4; k++) begin
             at(window + 22.0 + 16.0 * k + 0.85 * k);
             detect(ch, $sformatf("strong photon %0d", k));
@@ -236,27 +231,13 @@ module seq_bench;
         check(gate[ch] && !gate[1 - ch], $sformatf("channel %0d: gates wrong inside its window", ch));
     endtask
 
-    task automatic strong_during_rst(input int ch);
-        realtime start;
-        detect(ch, "strong photon before an in-window RST");
-        wait (rst_channel[ch]);
-        #(live_ns + 0.5);
-        photon(ch);
-        wait (!rst_channel[ch]);
-        wait_stop(ch, STOP_WINDOW);
-        check(stop[ch], $sformatf("channel %0d: photon during the in-window RST drew no STOP after it", ch));
-        wait_armed(ch, 20.0, "a photon during the in-window RST");
-    endtask
-
     // A photon 0.7 ns after the gate falls at the channel still draws its STOP, and the
     // incoming channel takes a photon during the tail of its pre-arm.
     task automatic gate_switch(input realtime boundary_time, input int outgoing);
         int incoming;
-        realtime start;
         incoming = 1 - outgoing;
         at(boundary_time + gate_fall_ns + 0.7);
         check(!gate[outgoing] && gate[incoming], "gates did not swap at the half period");
-        start = $realtime;
         photon(outgoing);
         wait_stop(outgoing, STOP_WINDOW);
         check(stop[outgoing], $sformatf("channel %0d: photon just after its gate fell drew no STOP", outgoing));
@@ -299,18 +280,20 @@ module seq_bench;
         weak_sweep(7, 14);
         weak_sweep(2, 14);
         weak_sweep(15, 8);
-        weak_during_rst(0);
-        weak_during_rst(1);
+        holdoff = 4'd7;
+        #(3 * CYCLE);
+        during_rst(0, 100.0, "hold-off");
+        during_rst(1, 100.0, "hold-off");
 
         change_range(1'b1, 0);
         boundary_time = boundary_after($realtime) - PERIOD;
-        strong_during_rst(0);
+        during_rst(0, 20.0, "in-window");
         gate_switch(boundary_time + PERIOD / 2, 0);
         strong_window(1, boundary_time + PERIOD / 2);
         gate_switch(boundary_time + PERIOD, 1);
         strong_window(0, boundary_time + PERIOD);
         at(boundary_time + 3 * PERIOD / 2 + 20.0);
-        strong_during_rst(1);
+        during_rst(1, 20.0, "in-window");
 
         change_range(1'b0, 1);
         weak_sweep(7, 6);

@@ -93,9 +93,11 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
      - The model agreement row can pass on the weak-range dead time while the strong-range
        model is wrong, because counted cycles dominate the weak dead time.
      - medium
-     - Not built yet. The model bench must compare dead time in both ranges, with the same
-       photon times and clock phases, and report the larger absolute error as dead_err_pct.
-     - model_dead_time row (pending, model not built)
+     - The model bench runs a strong record of 20 photons and a weak record of 12 photons on the
+       whole pixel on transistors and in the model, with the same photon times and clock phases,
+       and reports the larger absolute error of the two mean dead times as dead_err_pct
+       (doc/model.md).
+     - model_dead_time row at every corner; planted fault reference_diode_width
    * - R14
      - The pixel's mirror is no longer a cascode mirror. The pbias cascode, biased from vcas
        that pbias itself fed, had a zero-current state, so the first cut copied ibias through
@@ -140,23 +142,31 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
      - A fixed RST at a range change can cut an avalanche in flight, and the photon raises STOP
        twice.
      - low to medium
-     - Not changed yet. The sequencer change and light across both range changes come with the
-       sequencer's own bench.
-     - pixel_modes and seq_bench (pending)
+     - At a range change the fixed RST goes only to a channel whose gate is high after the
+       boundary and that is not armed. A STOP too late for the last sample before the boundary
+       is re-armed by the new range's own rule (doc/sequencer.md). With the earlier rule,
+       pixel_modes at tt gave one missed photon and two extra STOPs (design notes).
+     - pixel_modes with photons 1.2 and 1.7 ns before each range change and Poisson light across
+       the change to weak, at every corner; the RTL bench's range-change cases; seq_bench
    * - R20
      - The model's dead time misses the clock-to-channel delay of RST, and its error jumps at
        sampling edges.
      - high
-     - Not built yet. The model takes the clock-to-channel delay and the STOP delay per range from
-       the transistors at each corner, with at least 20 clock phases per half cycle.
-     - model_dead_time row (pending, model not built)
+     - The model takes the clock-to-channel delays of RST and both gates, the bench clock's own
+       offset, and the STOP delay with the other channel armed and quenched from the transistors
+       at each corner. The strong record sweeps 20 phases over the 5 ns sampling interval. In
+       the weak range STOP is sampled on rising edges only, so its 12 photons sweep the 10 ns
+       interval, where one photon that changes its sampling edge moves the mean by about 1%.
+     - model_dead_time row at every corner
    * - R21
      - The CI budget was underestimated, and the model with its fault could push CI past 30
        minutes.
      - high
      - The extraction's slowdown was measured on pixel_weak before every row moved to the
-       extracted channel (doc/design_notes.md). Faults aim at short benches (startup, and the
-       drawn channel's own checks).
+       extracted channel (doc/design_notes.md). The model's transistor records are 470 ns of
+       strong and 1.17 us of weak range a corner, and the bench's minutes are set. The fault on
+       a model figure reruns the model bench at every corner, and the other faults aim at short
+       benches (startup, seq_bench, and the drawn channel's own checks).
      - CI wall time printed by .ci/run
    * - R22
      - The quench level shifter's output dips to -0.36 V for about 0.3 ns at fast_hot.

@@ -7,7 +7,8 @@ module apagate_light (
 
     localparam realtime WIDTH = 0.2;
 
-    int photons = 0;
+    int   photons = 0;
+    event emitted;                  // one for every photon, also those closer than WIDTH
 
     initial photon = 1'b0;
 
@@ -23,6 +24,7 @@ module apagate_light (
             gap_ps = $dist_exponential(state, mean_ps);
             #(gap_ps * 0.001);
             photons++;
+            -> emitted;
             photon = 1'b1;
             photon <= #(WIDTH) 1'b0;
         end

@@ -320,17 +320,17 @@ module apagate_channel_model
             end_at = t + quench_after_rst_ns;
             segment(t, held_v, quenched_v, rise_tau(held_v, quench_after_rst_ns));
         end else if (!late) begin
-            gate_quench(t, 0.0);
+            gate_quench(t);
         end
     endtask
 
-    task automatic gate_quench(input realtime t, input real delay_ns);
+    // The delayed gate has fallen with RST low, so the driver pulls D up
+    task automatic gate_quench(input realtime t);
         if (state == AVALANCHE)
             return;
         state    = QUENCHED;
         armed_at = NEVER;
-        segment(t + delay_ns, terminal(t), quenched_v,
-                rise_tau(terminal(t), gate_quench_ns - gate_delay_ns));
+        segment(t, terminal(t), quenched_v, rise_tau(terminal(t), gate_quench_ns - gate_delay_ns));
     endtask
 
     // STOP = raw and the delayed gate and not RST, as in the quench logic
@@ -388,18 +388,14 @@ module apagate_channel_model
         -> changed;
     end
 
-    // An input edge cuts the sleep short, so a new earlier due time is never missed. Due times
-    // count as reached within half the time precision, because a shorter delay rounds to zero.
+    // The process wakes on an input edge or on wake_at, which a delayed non-blocking assignment
+    // sets to the due time when it comes. A wake that finds nothing due does nothing, so a due
+    // time that moves leaves only harmless wakes behind. Due times count as reached within half
+    // the time precision, because a shorter delay rounds to zero.
     localparam realtime SLACK = 0.0005;
-    event never;
+    realtime wake_at = 0.0;
 
-    always begin
-        begin : sleep
-            if (due() >= NEVER)
-                @(never);
-            else if (due() > $realtime + SLACK)
-                #(due() - $realtime);
-        end
+    always @(changed or wake_at) begin
         while (due() <= $realtime + SLACK) begin
             if (raw_low_at <= $realtime + SLACK) begin
                 raw_low_at = NEVER;
@@ -423,13 +419,13 @@ module apagate_channel_model
                 late_at = NEVER;
                 late    = 1'b0;
                 if (!rst)
-                    gate_quench($realtime, 0.0);
+                    gate_quench($realtime);
             end
         end
         settle_stop();
+        if (due() < NEVER)
+            wake_at <= #(due() - $realtime) due();
     end
-
-    always @(changed) disable sleep;
 
     always @(changed or segment_from)
         diode = terminal($realtime);

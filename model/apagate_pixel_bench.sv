@@ -105,7 +105,9 @@ module apagate_pixel_bench;
 
     apagate_light light (.photon(light_photon));
 
-    always @(posedge light_photon) land("r");
+    // Every photon lands, and one that comes while its diode's photon pulse is still high is
+    // lost there, as it would be on the bench diode
+    always @(light.emitted) land("r");
 
     // DUMP
     // Rows every DUMP_STEP, and two rows at every edge, so crossings come out exact.

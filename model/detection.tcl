@@ -41,33 +41,41 @@ foreach {corner path} $corners {
     }
 }
 
+# Each point is one vvp run, several at a time, collected as each one ends
 set results [dict create]
-set running {}
+set running 0
 proc start {point} {
     global image count running
     lassign $point corner path range rate seed
     set strong [expr {$range eq "strong"}]
     set pipe [open [list | vvp -n $image +parameters=$path +strong=$strong +rate_mcps=$rate \
         +count=$count +seed=$seed +start_ns=200 2>@1] r]
-    lappend running $pipe $point
+    fconfigure $pipe -blocking 0
+    set ::output($pipe) ""
+    fileevent $pipe readable [list collect $pipe $point]
+    incr running
 }
-proc finish {pipe point} {
-    global results
-    set text [read $pipe]
-    if {[catch {close $pipe} message]} {
-        fail "[lrange $point 0 3]: vvp failed: $message\n$text"
+proc collect {pipe point} {
+    global results running
+    append ::output($pipe) [read $pipe]
+    if {![eof $pipe]} {
+        return
     }
-    set counts [runner::counts $text]
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        fail "[lrange $point 0 3]: vvp failed: $message\n$::output($pipe)"
+    }
+    set counts [runner::counts $::output($pipe)]
     dict set results [lrange $point 0 3] \
         [runner::ratio [dict get $counts detected] [dict get $counts photons]]
+    incr running -1
 }
-while {[llength $points] || [llength $running]} {
-    while {[llength $points] && [llength $running] / 2 < $jobs} {
+while {[llength $points] || $running} {
+    while {[llength $points] && $running < $jobs} {
         start [lindex $points 0]
         set points [lrange $points 1 end]
     }
-    set running [lassign $running pipe point]
-    finish $pipe $point
+    vwait running
 }
 
 # TABLES

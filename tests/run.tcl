@@ -31,6 +31,21 @@ foreach file $files {
             set code [catch {uplevel 1 $script} message]
             record $name $code $message
         }
+
+        proc equal {actual expected} {
+            if {$actual ne $expected} {
+                error "expected {$expected}, got {$actual}"
+            }
+        }
+
+        proc fails {script pattern} {
+            if {![catch {uplevel 1 $script} message]} {
+                error "no error, expected one matching $pattern"
+            }
+            if {![string match $pattern $message]} {
+                error "wrong error: $message"
+            }
+        }
     }
     if {[catch {$unit eval [list source $file]} message]} {
         record $file 1 "cannot be sourced: $message"

@@ -10,7 +10,7 @@ module fixed_dead_time_tb;
 
     apagate_light light (.photon(photon));
 
-    always @(posedge photon)
+    always @(light.emitted)
         if ($realtime >= free_at) begin
             detected++;
             free_at = $realtime + dead_ns;

@@ -125,21 +125,6 @@ proc near {actual expected {tolerance 1e-3}} {
     }
 }
 
-proc equal {actual expected} {
-    if {$actual ne $expected} {
-        error "expected {$expected}, got {$actual}"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching $pattern"
-    }
-    if {![string match $pattern $message]} {
-        error "wrong error: $message"
-    }
-}
-
 # Channel a with one onset, its STOP, an RST and the APD terminal
 proc channel_a {onset stop stop_fall reset {reset_fall {}}} {
     if {$reset_fall eq ""} {

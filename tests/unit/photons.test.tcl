@@ -81,15 +81,6 @@ proc shell_words {line} {
     return $words
 }
 
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching $pattern"
-    }
-    if {![string match $pattern $message]} {
-        error "wrong error: $message"
-    }
-}
-
 # GENERATOR
 
 test "photons: a seed always gives the same file, another seed another" {

@@ -4,21 +4,6 @@ set scratch build/test/seq_flow
 
 # HELPERS
 
-proc equal {actual expected} {
-    if {$actual ne $expected} {
-        error "expected {$expected}, got {$actual}"
-    }
-}
-
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching $pattern"
-    }
-    if {![string match $pattern $message]} {
-        error "wrong error: $message"
-    }
-}
-
 # One path as report_checks -format full_clock_expanded prints it
 proc path {delay corner slack {state MET}} {
     return [string map [list @DELAY@ $delay @CORNER@ $corner @SLACK@ $slack @STATE@ $state] {Startpoint: holdoff[2] (input port clocked by clk)

@@ -13,11 +13,11 @@ apagate is a photon-counting pixel front end, delivered as hard IP, for a solar-
 
 ## Results
 
-The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixel simulates it extracted, with capacitance only. The bias block, the ladder and the bench logic stay schematics with estimated wire loads. Each figure names the run that made it: "signoff run" is the whole `signoff run signoff/apagate.toml`, "channel run" is `signoff run signoff/apagate_channel.toml`, "sim BENCH CORNER" is `signoff sim signoff/apagate.toml BENCH --corner CORNER`, and "crossings" is `make crossings` (doc/corners.md). The model and the sequencer's own bench and flow are not built yet, and their rows stand in signoff/pending.
+The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixel simulates it extracted, with capacitance only. The bias block, the ladder and the bench logic stay schematics with estimated wire loads. The real-number model of the pixel (doc/model.md) takes its timing from short decks of that netlist at each corner, and the sequencer RTL runs unchanged around it. Each figure names the run that made it: "signoff run" is the whole `signoff run signoff/apagate.toml`, "channel run" is `signoff run signoff/apagate_channel.toml`, "sim BENCH CORNER" is `signoff sim signoff/apagate.toml BENCH --corner CORNER`, "crossings" is `make crossings` (doc/corners.md) and "detection" is `make detection` (doc/detection.md). The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Avalanche to STOP (ns) | at most 3 | 2.14 | 2.54 | 1.84 | extracted channel |
+| Avalanche to STOP (ns) | at most 3 | 2.14 | 2.54 | 1.83 | extracted channel |
 | Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 66.0 to 75.5 | 65.7 to 75.2 | 65.7 to 75.2 | extracted channel, sequencer co-simulated |
 | RST to diode re-armed and STOP low (ns) | at most 10 | 1.82 | 2.13 | 1.70 | extracted channel |
 | Dead time, strong range, worst photon (ns) | at most 20 | 15.9 | 16.2 | 15.7 | extracted channel, sequencer co-simulated |
@@ -25,6 +25,11 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Both channels armed and detecting after start-up, either supply order | armed | armed | armed | armed | extracted channel |
 | Comparator tail Vds at the trip point (mV) | | 364 | 221 | 511 | extracted channel |
 | Smallest bias branch against its nominal current | 0.5 to 2 | 1.00 | 0.81 | 1.00 | schematic bias block |
+| Model against transistors, error of the mean dead time, larger of the two ranges (%) | at most 5 | 2.05 | 0.04 | 2.14 | model and extracted channel, sequencer RTL |
+| Mean dead time, strong range, transistors and model (ns) | | 12.00 and 12.25 | 12.89 and 12.88 | 11.60 and 11.84 | same runs |
+| Mean dead time, weak range, transistors and model (ns) | | 74.46 and 74.46 | 74.85 and 74.84 | 74.30 and 74.30 | same runs |
+| Detection, weak range at 1 Mcps Poisson (%) | at least 90 | 99.69 | 99.69 | 99.70 | model, 12,000 photons |
+| Detection, strong range at 5 Mcps Poisson (%) | at least 90, stretch 95 | 95.24 | 94.95 | 95.36 | model, 12,000 photons |
 
 | Row | Limit | Result | Condition and run |
 |---|---|---|---|
@@ -36,12 +41,15 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Level shifter delay, rising and falling (ns) | | 0.77 and 0.22 | slow_cold, leaf schematics, sim level_shifter (make offrow) |
 | Driver alone, RST to diode within 150 mV (ns) | | 1.89 | slow_cold, leaf schematics, sim driver (make offrow) |
 | Drawn channel: DRC errors, LVS | 0, match | 0, match | channel run |
-| Drawn channel: avalanche to STOP (ns) | at most 3 | 2.14, 2.54, 1.84 | tt, slow_cold, fast_hot, channel run |
+| Drawn channel: avalanche to STOP (ns) | at most 3 | 2.14, 2.54, 1.83 | tt, slow_cold, fast_hot, channel run |
 | Drawn channel area (um2) | | 2146 (32.4 by 66.2 um) | channel run |
 | Worst avalanche to STOP over the six crossings (ns) | at most 3 | 2.68 | ss, 1.08 V, 85 C, crossings |
 | Driver quench with no avalanche, worst crossing (ns) | within the 5 ns that the strong range leaves | 4.01 | ss, 1.08 V, 85 C, driver leaf schematic, crossings |
+| Sequencer bench around the pixel model, failures | 0 | 0 of 398 checks | RTL and model with the tt parameters, signoff run |
+| Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
+| Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The first table and the figures marked "signoff run" come from the whole sign-off run that `bash .ci/run` made in a fresh clone (12 of 20 rows met, the 8 others listed in signoff/pending, the planted fault caught, 24 min 7 s of CI wall time on 8 cores). The run in the work tree before it gave the same figures. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The pixel rows in the first table come from the whole sign-off run that `bash .ci/run` made in a fresh clone for the drawn channel, before the model and the range-change rule were added (24 min 7 s of CI wall time on 8 cores). The model rows come from `make detection`, which runs the model bench at each corner, and pixel_modes with light across both range changes was rerun at every corner (sim pixel_modes CORNER, missed 0 and extra 0). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 ## Commands
 
@@ -59,6 +67,12 @@ The corner crossings, outside CI (about 11 minutes on 8 cores), with their table
 
     make crossings
 
+The model bench at one corner, which runs the parameter decks and the two transistor records, compares the model with them and prints the detection ratios (about 5 minutes, four simulations at once):
+
+    signoff sim signoff/apagate.toml model --corner tt
+
+Outside CI: `make detection` sweeps the photon rate from 0.1 to 20 Mcps in both ranges at the three corners on the model (about 10 minutes on 8 cores) and writes doc/detection.md and doc/detection.png. `make model-params` refreshes model/apagate_pixel_tt.params, the tt parameters that seq_bench reads. `make flow` runs the sequencer through the stock OpenROAD flow by itself (about 2 minutes), and `make plots` remakes the datasheet's cycle picture and the layout picture.
+
 The project needs `signoff`, the sign-off command of this workplace, installed on the machine. `make signoff` runs `signoff run signoff/apagate.toml`, which simulates every bench at every corner and judges each figure against the specification. signoff/apagate_channel.toml signs off the drawn channel alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the STOP delay of the extracted channel at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is listed in signoff/pending with its reason. `bash .ci/run` builds everything from source, runs the tests and the sign-off of both configurations, and prints signoff/pending and its own wall time.
 
 ## Layout of the repository
@@ -69,9 +83,11 @@ The project needs `signoff`, the sign-off command of this workplace, installed o
 | spice/ | the channel and the pixel, hand-written SPICE above the leaf cells |
 | layout/ | the KLayout script of the drawn channel and its render script |
 | rtl/ | the sequencer |
-| bench/ | ngspice decks, the bench diode and logic, the Tcl measurements in bench/post/, and the crossings configuration |
-| tests/ | photon cases and their generator, unit tests, the sequencer's RTL bench, and the planted faults in tests/faults/ |
+| model/ | the real-number pixel model, its bench, light source and runner, the decks it runs, and the tt parameters |
+| flow/ | the script and constraints that take the sequencer through the stock OpenROAD flow |
+| bench/ | ngspice decks, the bench diode and logic, the Tcl measurements in bench/post/, the crossings configuration, and the sequencer's bench around the model and its reset test runners |
+| tests/ | photon cases and their generator, unit tests, the sequencer's RTL and reset benches, the fixed dead time bench of the model's tests, and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
-| doc/ | the review table, design notes, corner crossings, the sequencer note and the layout picture |
+| doc/ | the datasheet, the review table, design notes, corner crossings, the sequencer and model notes, the detection table, and the pictures with their gnuplot scripts in doc/plots/ |
 
-Tools used: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, tclsh 8.6, KLayout's Python module (for the layout script), Magic and netgen (through signoff) and the IHP SG13G2 PDK under PDK_ROOT.
+Tools used: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, tclsh 8.6, KLayout's Python module (for the layout script), Magic and netgen (through signoff), Yosys and OpenROAD through the stock OpenROAD flow scripts in $FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. The plots need gnuplot (Debian's gnuplot-nox), which CI does not use.

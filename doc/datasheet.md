@@ -101,7 +101,7 @@ The noise figures are estimates from .noise, as the Comparator noise section exp
 
 We also ran each block's shortest bench at six crossings of process, supply, temperature and passives outside the locked corners. The worst avalanche to STOP there is 2.68 ns on the extracted channel, and the driver's quench with no avalanche takes 4.01 ns on the driver schematic, both at ss, 1.08 V and 85 C (crossings).
 
-Both channels are armed and detect a photon after the supplies ramp in either order and the sequencer leaves reset, at all three corners (signoff run, extracted). No photon was missed and no extra STOP was seen over a run of weak, strong and weak light at any corner (signoff run, extracted, sequencer co-simulated).
+Both channels are armed and detect a photon after the supplies ramp in either order and the sequencer leaves reset, at all three corners (signoff run, extracted). No photon was missed and no extra STOP was seen over a run of weak, strong and weak light with light across both range changes, at any corner (signoff run, extracted, sequencer co-simulated).
 
 ## Timing
 
@@ -149,7 +149,7 @@ RST never waits on STOP. A photon that lands during RST avalanches into the rese
 
 While rst_n is low every sequencer output is low, so both channels are held quenched. The release passes through two flops, and the first period boundary is the third rising edge after rst_n rises. At that boundary each channel whose gate is high receives a fixed RST of one cycle. The outputs are unknown before the first reset, so rst_n must be low when the clock starts.
 
-The range pin is taken at the period boundary, the rising edge that starts cycle 0. At every boundary where the range changes, a fixed RST of one cycle goes to each channel whose gate is high after the boundary. On entering the strong range that is channel A only, and B is re-armed by its own pre-arm 90 ns later.
+The range pin is taken at the period boundary, the rising edge that starts cycle 0. At a boundary where the range changes, a fixed RST of one cycle goes only to a channel whose gate is high after the boundary and that is not armed, that is, one that has fired and is waiting for its re-arm. An armed channel gets no RST there, because a photon in flight would have its avalanche cut and would raise STOP twice, and a STOP that it raises just before the boundary is re-armed by the rule of the new range. On entering the strong range B's gate falls, and B is re-armed by its own pre-arm 90 ns later. The sequencer note (doc/sequencer.md) gives the exact test for armed. Light across both range changes, with photons 1.2 and 1.7 ns before each boundary, draws no missed photon and no extra STOP (signoff run, pixel_modes).
 
 ## Current budget
 
@@ -157,9 +157,9 @@ The range pin is taken at the period boundary, the rising edge that starts cycle
 |---|---|---|---|---|---|
 | vdd, analog average per pixel | 54.78 uA | at most 60 uA | tt, weak range, 20 us of 1 Mcps Poisson light (24 photons) | extracted | signoff run |
 | vddh, average | 2.16 uA | reported, not bound | same run | extracted | signoff run |
-| Sequencer | not measured | reported, not bound | | | |
+| Sequencer | 0.35 to 0.54 mW, estimate | reported, not bound | stock flow's report_power at the slow and fast Liberty corners, default activity | routed netlist | make flow |
 
-The sequencer's current has not been measured yet. The HV figure agrees with the charge of one cycle, since 24 photons of 1.79 pC in 20 us give 2.15 uA. At other light levels the HV current is about 1.8 uA per Mcps at tt, 1.0 uA per Mcps at slow_cold and 2.5 uA per Mcps at fast_hot, and the static HV current is below 0.01 uA at all three corners (sim cycle). The APD bias supply delivers the cathode charge, 4.1 to 4.4 uA per Mcps on each channel.
+The sequencer's figure is the flow's static estimate, not a simulated current. The HV figure agrees with the charge of one cycle, since 24 photons of 1.79 pC in 20 us give 2.15 uA. At other light levels the HV current is about 1.8 uA per Mcps at tt, 1.0 uA per Mcps at slow_cold and 2.5 uA per Mcps at fast_hot, and the static HV current is below 0.01 uA at all three corners (sim cycle). The APD bias supply delivers the cathode charge, 4.1 to 4.4 uA per Mcps on each channel.
 
 ## One quench and re-arm cycle
 
@@ -200,19 +200,37 @@ The channel (driver, sense stage, comparator, quench logic and both level shifte
 - The supplies can come up in either order. Hold rst_n low until both supplies and the clock are running, so that both channels stay quenched, and then release it. The first boundary re-arms both channels in the weak range.
 - Drive holdoff[3:0] with 7 for the specification's hold-off of 60 to 80 ns.
 
-## Figures not yet measured
+## Detection
 
-The model of the pixel, the sequencer's bench around it and the sequencer's flow have no figures yet.
+The detection ratio is taken on the real-number model of the pixel (doc/model.md) with the sequencer RTL around it, on 12,000 photons of seeded Poisson light in each range. Each photon goes to the diode that is armed, A first when both are, and counts when it draws a STOP. The model's timing comes from short decks of the extracted pixel at each corner.
 
+| Parameter | tt | slow_cold | fast_hot | Unit | Specification limit | Netlist | Run |
+|---|---|---|---|---|---|---|---|
+| Detection, weak range at 1 Mcps | 99.69 (99.58 to 99.78) | 99.69 (99.58 to 99.78) | 99.70 (99.59 to 99.78) | % | at least 90 | model | signoff run |
+| Detection, strong range at 5 Mcps | 95.24 (94.85 to 95.61) | 94.95 (94.55 to 95.33) | 95.36 (94.97 to 95.73) | % | at least 90, stretch 95 | model | signoff run |
+| Mean dead time, strong range, transistors | 12.00 | 12.89 | 11.60 | ns | | extracted, sequencer co-simulated | signoff run |
+| Mean dead time, strong range, model | 12.25 | 12.88 | 11.84 | ns | | model | signoff run |
+| Mean dead time, weak range, transistors and model | 74.46, 74.46 | 74.85, 74.84 | 74.30, 74.30 | ns | | extracted and model | signoff run |
+| Model against transistors, larger error of the two means | 2.05 | 0.04 | 2.14 | % | at most 5 | model and extracted | signoff run |
 
-FILL: detection ratio on the model, weak range at 1 Mcps Poisson light, at tt, slow_cold and fast_hot with the 95% interval (specification at least 90%), and its run.
+The 95% Wilson interval is given in brackets. The stretch figure of 95% in the strong range is met at tt and fast_hot and missed by 0.05 points at slow_cold, where the mean dead time is longest. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
 
-FILL: detection ratio on the model, strong range at 5 Mcps Poisson light, at tt, slow_cold and fast_hot with the 95% interval (specification at least 90%, stretch 95%), and its run.
+![Detection ratio against photon rate on the model, both ranges, three corners](detection.png)
 
-FILL: detection ratio against photon rate, doc/detection.png made by doc/plots/detection.gp from the CSV of make detection, with its caption.
+The curve comes from `make detection`, which sweeps the rate from 0.1 to 20 Mcps with 12,000 photons a point (doc/detection.md, plotted by doc/plots/detection.gp). Each point has its own seed, so the sweep's points at 1 and 5 Mcps differ from the rows above by the spread of the light itself. At 5 Mcps in the strong range the sweep gives 94.33% at tt (seed 105), and eight seeds at tt gave 94.46 to 95.25% (a scratch run of the model at tt), so the stretch figure of 95% is not held as met. Above about 10 Mcps the strong range detects more than the weak range, because its in-window re-arm takes about 12 ns against the weak range's hold-off of about 75 ns.
 
-FILL: model dead time against the whole-channel transistors, larger absolute error of the mean in either range, at tt, slow_cold and fast_hot (specification at most 5%), and its run.
+## Sequencer
 
-FILL: sequencer bench failures around the pixel model and unknown outputs after reset in Icarus (both at most 0), and their runs.
+The sequencer is synthesisable SystemVerilog (rtl/apagate_sequencer.sv) for the chip's standard-cell area. Its self-checking bench runs it around the pixel model with the tt parameters, through both ranges and both range changes, with photons during RST, at the gate switches and 1.5 ns before each boundary, and with hold-off codes 2, 7 and 15. It checks each RST against the rule of its range to within 2 ps, the length of every hold-off and in-window RST, that RST never reaches a diode during its avalanche, and that every avalanche draws exactly one STOP.
 
-FILL: sequencer flow, route violations and setup and hold slack at the slow and fast corners with a 5% derate, the sequencer's cell area, and its run.
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+| Sequencer bench failures around the pixel model | 0 of 398 checks | 0 | signoff run (seq_bench) |
+| Outputs unknown from one cycle after reset, in Icarus | 0 | 0 | signoff run (seq_reset) |
+| Route violations after the stock OpenROAD flow | 0 | 0 | signoff run (seq_flow) |
+| Worst setup slack, slow and fast corners with a 5% derate | 0.891 ns | at least 0 | signoff run (seq_flow) |
+| Worst hold slack, slow and fast corners with a 5% derate | 0.111 ns | at least 0 | signoff run (seq_flow) |
+| Cell area | 4037 um2 | | make flow |
+| Power from the flow's report_power, default switching activity | 0.35 mW (slow Liberty, 1.08 V), 0.54 mW (fast Liberty, 1.32 V) | reported, not bound | make flow |
+
+The power figures are the stock flow's static estimate with its default activities and are not a simulated current.

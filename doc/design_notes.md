@@ -24,6 +24,8 @@ These notes record where the design left the plan and each design failure met on
 - **The driver has no quench_n or reset input.** The two ports reached nothing inside the driver, and were dropped before the channel was drawn, so the layout carries no dead port.
 - **The sense load is two 0.5 um halves,** so that the layout can interleave them with a dummy at each end.
 - **The comparator tail is 12 uA,** not 10 uA, to meet the STOP delay with margin (1.79 ns at slow_cold in the whole signoff run).
+- **The model's weak record has 12 photons, not 20.** In the weak range STOP is sampled on rising edges only, so the sampling interval is the whole 10 ns cycle, and one photon that moves to the next edge changes a weak dead time by 10 ns of about 75 ns. With 12 photons that moves the mean by about 1%, while 20 photons 90 ns apart would double the record to 1.9 us. The strong record keeps 20 phases over its 5 ns interval.
+- **The model has one re-arm time.** The re-arm with the other channel armed and with it quenched differed by 0.7 ps at tt (sim model tt, an earlier cut of the bench), so the model takes one figure, from the weak-range hold-off RST.
 
 ## Failures met
 
@@ -42,3 +44,9 @@ These notes record where the design left the plan and each design failure met on
 - **DRC on the first drawn cut.** NBL.a: the deck derives the buried layer from each n-well shrunk by 1 um, and that left slivers against the ntap PCell's own, so every well now reaches 1.3 um past its devices. pSD.b: neighbouring PMOS implants were 0.24 um apart, so each run of neighbouring PMOS shares one implant. Via1 spacing: stubs of one net arriving from both sides of a channel landed too close, so they share one via.
 - **A range change cut an avalanche in flight.** The fixed RST went to every channel whose gate was high after a range change. With light across both changes, a photon on armed A 1.7 ns before the change to the strong range raised STOP 0.43 ns after the boundary, the fixed RST reached the channel 0.15 ns later, the diode stayed latched through it, and STOP rose again 13.6 ns after the boundary with no new photon. On B, 1.2 ns before the change to the weak range, RST came before STOP, so the photon had no STOP in its window and its late STOP 13.8 ns after the boundary counted as extra (sim pixel_modes tt on the earlier RTL in a copy of the project, missed 1, extra 2). Fix: an armed channel gets no fixed RST at a range change, and a STOP too late for the last sample before the boundary is re-armed by the new range's own rule. A is now re-armed 10.2 ns after its STOP and B's hold-off RST follows its STOP by 74.7 ns (sim pixel_modes tt, missed 0, extra 0).
 - **A first cut of the armed test gave a second RST after an in-window re-arm.** It also counted sample_rise, which is loaded on the edge where an in-window RST rises and so still showed the STOP that RST served. A channel re-armed half a cycle before the change to the weak range got a fixed RST at the boundary as well (11 failures of the RTL bench on a scratch copy). Fix: sample_rise is left out, because a STOP that is still waiting also shows in sample_fall.
+- **The model's scheduler ran the machine out of memory, twice.** Each channel first waited for its next due time or an input edge with fork, join_any and disable fork, and Icarus kept the memory of every disabled branch, 24 GB after 14 minutes of a 5 Mcps light run, when the kernel stopped it. A named sleep block that an input edge disables leaked too, more slowly: 11.8 GB in a 120 ms strong-range run at 0.1 Mcps in make detection. Fix: the channel waits on its input edges and on a variable that a delayed non-blocking assignment sets at the due time, and a wake that finds nothing due does nothing. A 20 ms strong-range run now stays at 8.5 MB.
+- **The model then spun at one instant.** A due time a fraction of a picosecond after the present rounded to a zero delay, and the scheduler woke again at once without reaching it. Fix: a due time within half the time precision counts as reached.
+- **A photon under RST was counted as lost.** The re-arm's due time was not cancelled when a photon latched during RST, so the channel went back to armed while the avalanche was held, and its STOP after RST was not counted. The model's unit test of a photon under the in-window RST found it. Fix: an onset cancels the re-arm.
+- **The model's waveform dump showed edges early.** The rows written between edges took the new logic levels as soon as they changed, so the row before an edge already held them, and a STOP crossing came out 10 ps early. With the diode level, the row before a held avalanche already showed the held level, and the photon under the RST at reset release got 17.75 ns of dead time in place of 16.13 ns (sim model tt). Fix: rows between edges repeat the levels of the last edge rows, and the row just before an edge repeats the diode levels of the row before it.
+- **A slow comparator stopped the model bench with no figure.** The planted fault reference_diode_width leaves the comparators on about 40% of their current. After the 5 ns in-window RST raw is still high, STOP rises again with no photon and the channel re-arms over and over. The first parameter decks took the re-arm time from the in-window RST, found no re-arm and stopped, and the comparison first required the same onsets in both runs. Fix: every parameter comes from a 10 ns RST or from no RST, and each run's mean is taken over its own onsets, with the onsets that do not match printed. The fault now gives 19.33 ns against the model's 13.50 ns in the strong range at tt, an error of 30% (sim model tt on the patched copy).
+- **One strong photon changes its sampling edge in the model at tt and fast_hot.** The STOP delay recovers for about 10 ns after RST falls: photons 1 to 2.5 ns after RST give 2.075 to 2.083 ns on the transistors, photons 4 to 5 ns after give 2.09 to 2.10 ns, and the strong parameter photon, 16 ns after its RST, gives 2.13 ns (sim model tt). The photon on B at 203.0 ns raises STOP 19 ps before a falling edge on the transistors and 32 ps after it in the model, so its model dead time is 5 ns longer. That one photon is most of the 2.05% at tt and the 2.14% at fast_hot. Not changed. The mean over Poisson light sees mostly settled photons, and the model keeps one STOP delay for each state of the other channel.
