@@ -99,6 +99,15 @@ proc runner::inline {path} {
     return $text
 }
 
+# ngspice lowers the case of a path in sim_args, and Icarus then finds no file below a folder
+# with capitals in its name. The decks name the sequencer through a link in the run folder.
+proc runner::link_sequencer {folder} {
+    variable root
+    set link [file join $folder sequencer.vvp]
+    file delete -force $link
+    file link -symbolic $link [file join $root build rtl apagate_sequencer.vvp]
+}
+
 proc runner::deck {name header netlist} {
     variable root
     set body [file join $root model decks $name.spice]
@@ -106,7 +115,12 @@ proc runner::deck {name header netlist} {
     set lines [split [read $source] \n]
     close $source
     set text "[lindex $lines 0]\n.include \"$header\"\n.include \"$netlist\"\n"
-    append text [inline [file join $root bench sequenced.spice]]
+    set fixture [inline [file join $root bench sequenced.spice]]
+    set count [regsub -all {sim_args=\["[^"]*/apagate_sequencer\.vvp"\]} $fixture {sim_args=["./sequencer.vvp"]} fixture]
+    if {$count != 1} {
+        error "the sequenced fixture names the sequencer image $count times, expected once"
+    }
+    append text $fixture
     append text [join [lrange $lines 1 end] \n] \n
     return $text
 }
@@ -461,6 +475,7 @@ proc runner::main {} {
 
     # Transistor decks
     spice_init $folder
+    link_sequencer $folder
     foreach {name photons} [list parameters_weak [parameter_photons weak] \
                                  parameters_strong [parameter_photons strong] \
                                  record_strong [strong_photons] record_weak [weak_photons]] {

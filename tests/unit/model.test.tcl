@@ -238,6 +238,19 @@ test "a missing edge stops the parameter measurement" {
 }
 
 # DECK ASSEMBLY
+test "decks reach the sequencer through a link in the run folder" {
+    set text [runner::deck record_strong build/none/header.spice build/none/cells.spice]
+    if {[string first {sim_args=["./sequencer.vvp"]} $text] < 0 || [string first build/rtl $text] >= 0} {
+        error "the deck does not name the sequencer by its run-folder link"
+    }
+    set folder [file join $::model_build link]
+    file mkdir $folder
+    runner::link_sequencer $folder
+    if {[file normalize [file readlink [file join $folder sequencer.vvp]]] ne [file normalize build/rtl/apagate_sequencer.vvp]} {
+        error "the link does not point at build/rtl/apagate_sequencer.vvp"
+    }
+}
+
 test "decks drop the cells' own netlists and keep the bench parts" {
     set text [runner::inline bench/sequenced.spice]
     foreach wanted {".subckt apagate_pixel " ".subckt apagate_bench_apd " ".subckt apagate_bench_router "} {

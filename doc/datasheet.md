@@ -103,6 +103,25 @@ We also ran each block's shortest bench at six crossings of process, supply, tem
 
 Both channels are armed and detect a photon after the supplies ramp in either order and the sequencer leaves reset, at all three corners (signoff run, extracted). No photon was missed and no extra STOP was seen over a run of weak, strong and weak light with light across both range changes, at any corner (signoff run, extracted, sequencer co-simulated).
 
+## Detection
+
+The detection ratio is taken on the real-number model of the pixel (doc/model.md) with the sequencer RTL around it, on 12,000 photons of seeded Poisson light in each range. Each photon goes to the diode that is armed, A first when both are, and counts when it draws a STOP. The model's timing comes from short decks of the extracted pixel at each corner.
+
+| Parameter | tt | slow_cold | fast_hot | Unit | Specification limit | Netlist | Run |
+|---|---|---|---|---|---|---|---|
+| Detection, weak range at 1 Mcps | 99.69 (99.58 to 99.78) | 99.69 (99.58 to 99.78) | 99.70 (99.59 to 99.78) | % | at least 90 | model | signoff run |
+| Detection, strong range at 5 Mcps | 95.24 (94.85 to 95.61) | 94.95 (94.55 to 95.33) | 95.36 (94.97 to 95.73) | % | at least 90, stretch 95 | model | signoff run |
+| Mean dead time, strong range, transistors | 12.00 | 12.89 | 11.60 | ns | | extracted, sequencer co-simulated | signoff run |
+| Mean dead time, strong range, model | 12.25 | 12.88 | 11.84 | ns | | model | signoff run |
+| Mean dead time, weak range, transistors and model | 74.46, 74.46 | 74.85, 74.84 | 74.30, 74.30 | ns | | extracted and model | signoff run |
+| Model against transistors, larger error of the two means | 2.05 | 0.04 | 2.14 | % | at most 5 | model and extracted | signoff run |
+
+The 95% Wilson interval is given in brackets. The stretch figure of 95% in the strong range is met at tt and fast_hot and missed by 0.05 points at slow_cold, where the mean dead time is longest. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
+
+![Detection ratio against photon rate on the model, both ranges, three corners](detection.png)
+
+The curve comes from `make detection`, which sweeps the rate from 0.1 to 20 Mcps with 12,000 photons a point (doc/detection.md, plotted by doc/plots/detection.gp). Each point has its own seed, so the sweep's points at 1 and 5 Mcps differ from the rows above by the spread of the light itself. At 5 Mcps in the strong range the sweep gives 94.33% at tt (seed 105), and eight seeds at tt gave 94.46 to 95.25% (a scratch run of the model at tt), so the stretch figure of 95% is not held as met. Above about 10 Mcps the strong range detects more than the weak range, because its in-window re-arm takes about 12 ns against the weak range's hold-off of about 75 ns.
+
 ## Timing
 
 Times are taken from the clock edges at the sequencer, and its clock-to-output delay comes on top. The simulated figures include the co-simulation's clock-to-output, bridges and buffers.
@@ -116,9 +135,9 @@ The hold-off code is the input holdoff[3:0]. The RTL reads it directly and holds
 | holdoff[3:0] | STOP to RST from the RTL (ns) | Simulated at tt, slow_cold, fast_hot (ns) |
 |---|---|---|
 | 0, 1 | as code 2 | |
-| 2 | 15 to 25 | |
+| 2 | 15 to 25 | rule met to 2 ps on the model with the tt parameters (seq_bench) |
 | 7 (normal use) | 65 to 75 | 66.0 to 75.5, 65.7 to 75.2, 65.7 to 75.2 |
-| 15 | 145 to 155 | |
+| 15 | 145 to 155 | rule met to 2 ps on the model with the tt parameters (seq_bench) |
 
 The specification's hold-off of 60 to 80 ns applies to code 7. The simulated spans cover a sweep of the STOP phase over the clock period on both channels, including one photon during RST (signoff run, extracted channel with the sequencer co-simulated). With code 7 the dead time from onset to re-armed is the sum of the STOP delay, the hold-off and the re-arm, about 70 to 80 ns at tt.
 
@@ -150,6 +169,22 @@ RST never waits on STOP. A photon that lands during RST avalanches into the rese
 While rst_n is low every sequencer output is low, so both channels are held quenched. The release passes through two flops, and the first period boundary is the third rising edge after rst_n rises. At that boundary each channel whose gate is high receives a fixed RST of one cycle. The outputs are unknown before the first reset, so rst_n must be low when the clock starts.
 
 The range pin is taken at the period boundary, the rising edge that starts cycle 0. At a boundary where the range changes, a fixed RST of one cycle goes only to a channel whose gate is high after the boundary and that is not armed, that is, one that has fired and is waiting for its re-arm. An armed channel gets no RST there, because a photon in flight would have its avalanche cut and would raise STOP twice, and a STOP that it raises just before the boundary is re-armed by the rule of the new range. On entering the strong range B's gate falls, and B is re-armed by its own pre-arm 90 ns later. The sequencer note (doc/sequencer.md) gives the exact test for armed. Light across both range changes, with photons 1.2 and 1.7 ns before each boundary, draws no missed photon and no extra STOP (signoff run, pixel_modes).
+
+## Sequencer
+
+The sequencer is synthesisable SystemVerilog (rtl/apagate_sequencer.sv) for the chip's standard-cell area. Its self-checking bench runs it around the pixel model with the tt parameters, through both ranges and both range changes, with photons during RST, at the gate switches and 1.5 ns before each boundary, and with hold-off codes 2, 7 and 15. It checks each RST against the rule of its range to within 2 ps, the length of every hold-off and in-window RST, that RST never reaches a diode during its avalanche, and that every avalanche draws exactly one STOP.
+
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+| Sequencer bench failures around the pixel model | 0 of 398 checks | 0 | signoff run (seq_bench) |
+| Outputs unknown from one cycle after reset, in Icarus | 0 | 0 | signoff run (seq_reset) |
+| Route violations after the stock OpenROAD flow | 0 | 0 | signoff run (seq_flow) |
+| Worst setup slack, slow and fast corners with a 5% derate | 0.891 ns | at least 0 | signoff run (seq_flow) |
+| Worst hold slack, slow and fast corners with a 5% derate | 0.111 ns | at least 0 | signoff run (seq_flow) |
+| Cell area | 4037 um2 | | make flow |
+| Power from the flow's report_power, default switching activity | 0.35 mW (slow Liberty, 1.08 V), 0.54 mW (fast Liberty, 1.32 V) | reported, not bound | make flow |
+
+The power figures are the stock flow's static estimate with its default activities and are not a simulated current.
 
 ## Current budget
 
@@ -198,39 +233,4 @@ The channel (driver, sense stage, comparator, quench logic and both level shifte
 - Keep vddh at or above the excess bias. A quenched diode has D at vddh, so its bias is breakdown plus the excess minus vddh. At the lowest vddh of 3.0 V with 3 V of excess, a quenched diode sits at breakdown.
 - Feed ibias from a 2 uA current source into the pixel.
 - The supplies can come up in either order. Hold rst_n low until both supplies and the clock are running, so that both channels stay quenched, and then release it. The first boundary re-arms both channels in the weak range.
-- Drive holdoff[3:0] with 7 for the specification's hold-off of 60 to 80 ns.
-
-## Detection
-
-The detection ratio is taken on the real-number model of the pixel (doc/model.md) with the sequencer RTL around it, on 12,000 photons of seeded Poisson light in each range. Each photon goes to the diode that is armed, A first when both are, and counts when it draws a STOP. The model's timing comes from short decks of the extracted pixel at each corner.
-
-| Parameter | tt | slow_cold | fast_hot | Unit | Specification limit | Netlist | Run |
-|---|---|---|---|---|---|---|---|
-| Detection, weak range at 1 Mcps | 99.69 (99.58 to 99.78) | 99.69 (99.58 to 99.78) | 99.70 (99.59 to 99.78) | % | at least 90 | model | signoff run |
-| Detection, strong range at 5 Mcps | 95.24 (94.85 to 95.61) | 94.95 (94.55 to 95.33) | 95.36 (94.97 to 95.73) | % | at least 90, stretch 95 | model | signoff run |
-| Mean dead time, strong range, transistors | 12.00 | 12.89 | 11.60 | ns | | extracted, sequencer co-simulated | signoff run |
-| Mean dead time, strong range, model | 12.25 | 12.88 | 11.84 | ns | | model | signoff run |
-| Mean dead time, weak range, transistors and model | 74.46, 74.46 | 74.85, 74.84 | 74.30, 74.30 | ns | | extracted and model | signoff run |
-| Model against transistors, larger error of the two means | 2.05 | 0.04 | 2.14 | % | at most 5 | model and extracted | signoff run |
-
-The 95% Wilson interval is given in brackets. The stretch figure of 95% in the strong range is met at tt and fast_hot and missed by 0.05 points at slow_cold, where the mean dead time is longest. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
-
-![Detection ratio against photon rate on the model, both ranges, three corners](detection.png)
-
-The curve comes from `make detection`, which sweeps the rate from 0.1 to 20 Mcps with 12,000 photons a point (doc/detection.md, plotted by doc/plots/detection.gp). Each point has its own seed, so the sweep's points at 1 and 5 Mcps differ from the rows above by the spread of the light itself. At 5 Mcps in the strong range the sweep gives 94.33% at tt (seed 105), and eight seeds at tt gave 94.46 to 95.25% (a scratch run of the model at tt), so the stretch figure of 95% is not held as met. Above about 10 Mcps the strong range detects more than the weak range, because its in-window re-arm takes about 12 ns against the weak range's hold-off of about 75 ns.
-
-## Sequencer
-
-The sequencer is synthesisable SystemVerilog (rtl/apagate_sequencer.sv) for the chip's standard-cell area. Its self-checking bench runs it around the pixel model with the tt parameters, through both ranges and both range changes, with photons during RST, at the gate switches and 1.5 ns before each boundary, and with hold-off codes 2, 7 and 15. It checks each RST against the rule of its range to within 2 ps, the length of every hold-off and in-window RST, that RST never reaches a diode during its avalanche, and that every avalanche draws exactly one STOP.
-
-| Figure | Result | Limit | Run |
-|---|---|---|---|
-| Sequencer bench failures around the pixel model | 0 of 398 checks | 0 | signoff run (seq_bench) |
-| Outputs unknown from one cycle after reset, in Icarus | 0 | 0 | signoff run (seq_reset) |
-| Route violations after the stock OpenROAD flow | 0 | 0 | signoff run (seq_flow) |
-| Worst setup slack, slow and fast corners with a 5% derate | 0.891 ns | at least 0 | signoff run (seq_flow) |
-| Worst hold slack, slow and fast corners with a 5% derate | 0.111 ns | at least 0 | signoff run (seq_flow) |
-| Cell area | 4037 um2 | | make flow |
-| Power from the flow's report_power, default switching activity | 0.35 mW (slow Liberty, 1.08 V), 0.54 mW (fast Liberty, 1.32 V) | reported, not bound | make flow |
-
-The power figures are the stock flow's static estimate with its default activities and are not a simulated current.
+- Drive holdoff[3:0] with 7 for the specification's hold-off of 60 to 80 ns, from a register that resets to 7, because the sequencer holds no copy of it.
