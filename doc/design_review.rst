@@ -93,7 +93,7 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
      - The model agreement row can pass on the weak-range dead time while the strong-range
        model is wrong, because counted cycles dominate the weak dead time.
      - medium
-     - The model bench runs a strong record of 20 photons and a weak record of 12 photons on the
+     - The model bench runs a strong record of 20 photons and a weak record of 8 photons on the
        whole pixel on transistors and in the model, with the same photon times and clock phases,
        and reports the larger absolute error of the two mean dead times as dead_err_pct
        (doc/model.md).
@@ -155,8 +155,8 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
      - The model takes the clock-to-channel delays of RST and both gates, the bench clock's own
        offset, and the STOP delay with the other channel armed and quenched from the transistors
        at each corner. The strong record sweeps 20 phases over the 5 ns sampling interval. In
-       the weak range STOP is sampled on rising edges only, so its 12 photons sweep the 10 ns
-       interval, where one photon that changes its sampling edge moves the mean by about 1%.
+       the weak range STOP is sampled on rising edges only, so its 8 photons sweep the 10 ns
+       interval, where one photon that changes its sampling edge moves the mean by about 1.7%.
      - model_dead_time row at every corner
    * - R21
      - The CI budget was underestimated, and the model with its fault could push CI past 30
@@ -164,7 +164,8 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
      - high
      - The extraction's slowdown was measured on pixel_weak before every row moved to the
        extracted channel (doc/design_notes.md). The model's transistor records are 470 ns of
-       strong and 1.17 us of weak range a corner, and the bench's minutes are set. The fault on
+       strong range, in two decks, and 820 ns of weak range a corner, and the bench's minutes are
+       set. The fault on
        a model figure reruns the model bench at every corner, and the other faults aim at short
        benches (startup, seq_bench, and the drawn channel's own checks).
      - CI wall time printed by .ci/run

@@ -12,18 +12,27 @@ namespace eval runner {
     variable match_ns 0.1               ;# same onset in the model and on the transistors
     variable interval_points 0.5        ;# widest half interval of a detection ratio
 
-    variable decks {parameters_weak parameters_strong record_strong record_weak}
+
+    # Each record is a deck of its range, ending after its last re-arm. The strong record runs
+    # as two decks, two windows each, so that a corner takes about two minutes on free cores.
+    variable records {
+        record_strong_early strong 270
+        record_strong_late strong 470
+        record_weak weak 820
+    }
 }
 
 # PHOTON TIMES
 # Strong range: five photons in each of four windows, swept over 20 phases a quarter of a ns
 # apart, so every phase of the 5 ns sampling interval is met once. The first lands during the
-# RST at reset release. Weak range: 12 photons on A and B in turn, each while the other channel
-# is armed, swept over the 10 ns sampling interval of the rising edges in steps of 10/12 ns. A
-# sampling edge missed there moves the weak mean by about 1%, against 2% in the strong range.
-proc runner::strong_photons {} {
+# RST at reset release. Weak range: 8 photons on A and B in turn, each while the other channel
+# is armed, swept over the 10 ns sampling interval of the rising edges in 1.25 ns steps. A
+# sampling edge missed moves either mean by about 2%.
+proc runner::strong_photons {windows} {
     set photons {}
-    foreach window {0 1 2 3} start {60 160 260 360} channel {a b a b} {
+    foreach window $windows {
+        set start [expr {60 + 100 * $window}]
+        set channel [expr {$window % 2 ? "b" : "a"}]
         foreach slot {0 1 2 3 4} offset {6.25 23.75 41.25 58.75 76.25} {
             lappend photons [list [expr {$start + $offset + 0.25 * $slot + 1.25 * $window}] $channel]
         }
@@ -33,10 +42,19 @@ proc runner::strong_photons {} {
 
 proc runner::weak_photons {} {
     set photons {}
-    for {set k 0} {$k < 12} {incr k} {
-        lappend photons [list [expr {80 + (90 + 10.0 / 12) * $k}] [expr {$k % 2 ? "b" : "a"}]]
+    for {set k 0} {$k < 8} {incr k} {
+        lappend photons [list [expr {80 + 91.25 * $k}] [expr {$k % 2 ? "b" : "a"}]]
     }
     return $photons
+}
+
+proc runner::record_photons {name} {
+    switch -- $name {
+        record_strong_early {return [strong_photons {0 1}]}
+        record_strong_late {return [strong_photons {2 3}]}
+        record_weak {return [weak_photons]}
+    }
+    error "no photons for $name"
 }
 
 # Weak range: A with B armed, then A's hold-off RST, and B during its own hold-off RST. Strong
@@ -468,7 +486,7 @@ proc runner::build_model {image} {
 }
 
 proc runner::main {} {
-    variable decks
+    variable records
     set settings [settings]
     dict with settings {}
     cd $folder
@@ -476,9 +494,11 @@ proc runner::main {} {
     # Transistor decks
     spice_init $folder
     link_sequencer $folder
-    foreach {name photons} [list parameters_weak [parameter_photons weak] \
-                                 parameters_strong [parameter_photons strong] \
-                                 record_strong [strong_photons] record_weak [weak_photons]] {
+    set decks [list parameters_weak [parameter_photons weak] parameters_strong [parameter_photons strong]]
+    foreach {name range end} $records {
+        lappend decks $name [record_photons $name]
+    }
+    foreach {name photons} $decks {
         photon_source $photons a direct_a ${name}_a.spice
         photon_source $photons b direct_b ${name}_b.spice
         photon_list $photons $name.photons
@@ -486,7 +506,7 @@ proc runner::main {} {
         puts -nonewline $sink [deck $name $header $netlist]
         close $sink
     }
-    simulate $decks
+    simulate [dict keys $decks]
 
     # Parameters
     set wanted {time clk onset_a stop_a rst_a apd_a gate_a late_a onset_b stop_b rst_b apd_b gate_b}
@@ -494,16 +514,22 @@ proc runner::main {} {
                            [events::read parameters_strong.dat $wanted] $vdd]
     write_parameters $values apagate_pixel.params $corner
 
-    # Model against the transistors
+    # Model against the transistors, on the same photons and clock phases
     build_model apagate_pixel_bench.vvp
+    set measured [dict create strong {} weak {}]
+    set modelled [dict create strong {} weak {}]
+    foreach {name range end} $records {
+        vvp apagate_pixel_bench.vvp +strong=[expr {$range eq "strong"}] +photons=$name.photons \
+            +end_ns=$end +dump=model_$name.dat +vdd=$vdd
+        dict lappend measured $range {*}[dead_times $name.dat $vdd]
+        dict lappend modelled $range {*}[dead_times model_$name.dat $vdd]
+    }
     set figures {}
     set errors {}
-    foreach range {strong weak} end {470 1170} {
-        vvp apagate_pixel_bench.vvp +strong=[expr {$range eq "strong"}] +photons=record_$range.photons \
-            +end_ns=$end +dump=model_$range.dat +vdd=$vdd
-        lassign [dead_error [dead_times record_$range.dat $vdd] [dead_times model_$range.dat $vdd] $range] \
-            measured modelled error unmatched
-        lappend figures dead_${range}_ns $measured dead_${range}_model_ns $modelled dead_err_${range}_pct $error \
+    foreach range {strong weak} {
+        lassign [dead_error [dict get $measured $range] [dict get $modelled $range] $range] \
+            transistor model error unmatched
+        lappend figures dead_${range}_ns $transistor dead_${range}_model_ns $model dead_err_${range}_pct $error \
             unmatched_${range}_onsets $unmatched
         lappend errors $error
     }

@@ -1,10 +1,10 @@
-apagate model comparison, weak range: 12 photons on A and B in turn over the sampling interval
+apagate model comparison, weak range: 8 photons on A and B in turn over the sampling interval
 vstrong strong 0 0
 vphoton photon 0 0
 .include record_weak_a.spice
 .include record_weak_b.spice
 
-.tran 0.5n 1170n
+.tran 0.5n 820n
 .control
 set num_threads=1
 save v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(onset_b) v(stop_b) v(rst_b) v(apd_b)

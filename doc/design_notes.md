@@ -25,7 +25,7 @@ These notes record where the design left the plan and each design failure met on
 - **The sense load is two 0.5 um halves,** so that the layout can interleave them with a dummy at each end.
 - **The comparator tail is 12 uA,** not 10 uA, to meet the STOP delay with margin (1.79 ns at slow_cold in the whole signoff run).
 - **holdoff[3:0] is a plain input with no reset value in the sequencer.** The plan gives the hold-off as 7 at reset. The sequencer reads the pins on every detection and holds no copy, so the value at reset is that of the chip register that drives them, which must reset to 7. The datasheet says so.
-- **The model's weak record has 12 photons, not 20.** In the weak range STOP is sampled on rising edges only, so the sampling interval is the whole 10 ns cycle, and one photon that moves to the next edge changes a weak dead time by 10 ns of about 75 ns. With 12 photons that moves the mean by about 1%, while 20 photons 90 ns apart would double the record to 1.9 us. The strong record keeps 20 phases over its 5 ns interval.
+- **The model's weak record has 8 photons, not 20.** In the weak range STOP is sampled on rising edges only, so the sampling interval is the whole 10 ns cycle, and one photon that moves to the next edge changes a weak dead time by 10 ns of about 75 ns. With 8 photons, 1.25 ns apart in phase, that moves the mean by about 1.7%, within the 2% that the strong record's 20 phases give, while 20 photons 90 ns apart would take 1.9 us. The strong record runs as two decks of two windows each, so that the model bench of one corner takes about two minutes when cores are free, because the planted fault on a model figure reruns it at every corner with two cores each.
 - **The model has one re-arm time.** The re-arm with the other channel armed and with it quenched differed by 0.7 ps at tt (sim model tt, an earlier cut of the bench), so the model takes one figure, from the weak-range hold-off RST.
 
 ## Failures met
