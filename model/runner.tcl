@@ -361,14 +361,16 @@ proc runner::write_parameters {values path corner} {
 }
 
 # DEAD TIME
-# Every onset of a range with its dead time, onset to re-armed, as the deadtime bench takes it
+# Every onset of a range with its dead time, onset to re-armed, as the deadtime bench takes it.
+# An onset still not re-armed when the record ends keeps the time to the end, a lower bound,
+# and is marked, so that a channel that fails to recover still gives a figure.
 proc runner::dead_times {path vdd} {
     set table [events::read $path [events::column_names {a b} {onset stop rst apd}]]
     set result {}
     foreach channel {a b} {
-        foreach record [events::rearm $table $channel $vdd] {
-            lassign $record onset dead
-            lappend result [list $onset $channel $dead]
+        foreach record [events::rearm $table $channel $vdd end] {
+            lassign $record onset dead rearm open_end
+            lappend result [list $onset $channel $dead $open_end]
         }
     }
     return [lsort -real -index 0 $result]
@@ -397,7 +399,11 @@ proc runner::dead_error {transistor model range} {
     incr unmatched [expr {[llength $model] - ([llength $transistor] - $unmatched)}]
     set measured [mean [lmap record $transistor {lindex $record 2}] "dead time"]
     set modelled [mean [lmap record $model {lindex $record 2}] "dead time"]
-    return [list $measured $modelled [expr {100.0 * abs($modelled - $measured) / $measured}] $unmatched]
+    set unfinished 0
+    foreach record [concat $transistor $model] {
+        incr unfinished [expr {[lindex $record 3] eq "1"}]
+    }
+    return [list $measured $modelled [expr {100.0 * abs($modelled - $measured) / $measured}] $unmatched $unfinished]
 }
 
 # DETECTION
@@ -528,9 +534,9 @@ proc runner::main {} {
     set errors {}
     foreach range {strong weak} {
         lassign [dead_error [dict get $measured $range] [dict get $modelled $range] $range] \
-            transistor model error unmatched
+            transistor model error unmatched unfinished
         lappend figures dead_${range}_ns $transistor dead_${range}_model_ns $model dead_err_${range}_pct $error \
-            unmatched_${range}_onsets $unmatched
+            unmatched_${range}_onsets $unmatched unfinished_${range}_onsets $unfinished
         lappend errors $error
     }
     lappend figures dead_err_pct [tcl::mathfunc::max {*}$errors]

@@ -266,8 +266,13 @@ proc events::holdoff {table channel vdd} {
 
 # Gives {onset_ns dead_ns rearm_ns} for every onset. A terminal that leaves
 # the band again within the settle time, before the next onset, is not yet
-# re-armed.
-proc events::rearm {table channel vdd} {
+# re-armed. An onset never re-armed before the file ends is an error. With
+# unfinished = "end" each record gets a fourth field, 1 for an onset taken as
+# re-armed at the last sample, whose dead time is then a lower bound, else 0.
+proc events::rearm {table channel vdd {unfinished error}} {
+    if {$unfinished ni {error end}} {
+        error "unfinished must be error or end, not $unfinished"
+    }
     variable onset_level
     variable armed_band
     variable settle_time
@@ -284,6 +289,10 @@ proc events::rearm {table channel vdd} {
     set result {}
     foreach onset $onsets {
         set reset [first_after $onset $resets]
+        if {$reset eq "" && $unfinished eq "end"} {
+            lappend result [list [ns $onset] [ns [expr {[lindex $times end] - $onset}]] 0.0 1]
+            continue
+        }
         if {$reset eq ""} {
             error "channel $channel: onset at [format %.3f [ns $onset]] ns has no RST edge after it"
         }
@@ -311,10 +320,19 @@ proc events::rearm {table channel vdd} {
         if {$next ne "" && $next > $reset && ($rearmed eq "" || $next < $rearmed)} {
             set rearmed $next
         }
+        set open_end 0
         if {$rearmed eq ""} {
-            error "channel $channel: onset at [format %.3f [ns $onset]] ns not re-armed after the RST edge at [format %.3f [ns $reset]] ns before the file ends"
+            if {$unfinished eq "error"} {
+                error "channel $channel: onset at [format %.3f [ns $onset]] ns not re-armed after the RST edge at [format %.3f [ns $reset]] ns before the file ends"
+            }
+            set rearmed [lindex $times end]
+            set open_end 1
         }
-        lappend result [list [ns $onset] [ns [expr {$rearmed - $onset}]] [ns [expr {$rearmed - $reset}]]]
+        set record [list [ns $onset] [ns [expr {$rearmed - $onset}]] [ns [expr {$rearmed - $reset}]]]
+        if {$unfinished eq "end"} {
+            lappend record $open_end
+        }
+        lappend result $record
     }
     return $result
 }

@@ -415,6 +415,27 @@ test "rearm: settling cut off by the end of the file fails" {
     fails {events::rearm $table a $vdd} "*not re-armed*before the file ends"
 }
 
+# The same file read with unfinished = end: the onset at 10 ns keeps the 15 ns to the file's
+# end at 25 ns, marked as a lower bound
+test "rearm: an unfinished onset can be kept to the end of the file" {
+    set columns [channel_a 10 12 21 20]
+    dict for {name points} $columns {
+        set cut {}
+        foreach {time value} $points {
+            if {$time < 25} {
+                lappend cut $time $value
+            }
+        }
+        dict set columns $name [concat $cut 25 [sample $points 25]]
+    }
+    set table [events::read [case_file rearm_kept_to_end $columns]]
+    lassign [lindex [events::rearm $table a $vdd end] 0] onset dead rearm open_end
+    near $onset 10
+    near $dead 15
+    equal $open_end 1
+    fails {events::rearm $table a $vdd later} "unfinished must be*"
+}
+
 test "deadtime and rearm: worst over channels and edges, in both orders" {
     # Re-arm time is the RST to APD delay 0.5 + 2.875 ns plus the extra delay
     foreach {label a b worst_dead worst_rearm} {

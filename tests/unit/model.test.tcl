@@ -197,14 +197,16 @@ test "dead error is the absolute difference of the means, in either order" {
     near $error [expr {100.0 / 14.0}] 1e-9 "error with the runs swapped"
 }
 
-# A transistor channel that stays quenched misses two photons and shows one long dead time
+# A transistor channel that stays quenched misses two photons, shows one long dead time and
+# one kept to the end of its record
 test "dead error keeps each run's own onsets and counts those that do not match" {
-    set transistor {{10.0 a 110.0} {130.0 a 12.0}}
-    set model {{10.0 a 12.0} {50.0 a 12.0} {90.0 a 12.0} {130.0 b 12.0}}
-    lassign [runner::dead_error $transistor $model strong] measured modelled error unmatched
-    near $measured 61.0 1e-9 "transistor mean"
+    set transistor {{10.0 a 110.0 0} {130.0 a 40.0 1}}
+    set model {{10.0 a 12.0 0} {50.0 a 12.0 0} {90.0 a 12.0 0} {130.0 b 12.0 0}}
+    lassign [runner::dead_error $transistor $model strong] measured modelled error unmatched unfinished
+    near $measured 75.0 1e-9 "transistor mean"
     near $modelled 12.0 1e-9 "model mean"
     near $unmatched 4 0 "unmatched onsets"
+    near $unfinished 1 0 "onsets kept to the end"
     if {![catch {runner::dead_error {} $model weak}] || ![catch {runner::dead_error $transistor {} weak}]} {
         error "accepted a run with no onset"
     }

@@ -25,11 +25,11 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Both channels armed and detecting after start-up, either supply order | armed | armed | armed | armed | extracted channel |
 | Comparator tail Vds at the trip point (mV) | | 364 | 221 | 511 | extracted channel |
 | Smallest bias branch against its nominal current | 0.5 to 2 | 1.00 | 0.81 | 1.00 | schematic bias block |
-| Model against transistors, error of the mean dead time, larger of the two ranges (%) | at most 5 | 2.05 | 0.04 | 2.14 | model and extracted channel, sequencer RTL |
+| Model against transistors, error of the mean dead time, larger of the two ranges (%) | at most 5 | 2.06 | 0.06 | 2.14 | model and extracted channel, sequencer RTL |
 | Mean dead time, strong range, transistors and model (ns) | | 12.00 and 12.25 | 12.89 and 12.88 | 11.60 and 11.84 | same runs |
-| Mean dead time, weak range, transistors and model (ns) | | 74.46 and 74.46 | 74.85 and 74.84 | 74.30 and 74.30 | same runs |
+| Mean dead time, weak range, transistors and model (ns) | | 74.25 and 74.25 | 74.64 and 74.63 | 74.09 and 74.09 | same runs |
 | Detection, weak range at 1 Mcps Poisson (%) | at least 90 | 99.69 | 99.69 | 99.70 | model, 12,000 photons |
-| Detection, strong range at 5 Mcps Poisson (%) | at least 90, stretch 95 | 95.24 | 94.95 | 95.36 | model, 12,000 photons |
+| Detection, strong range at 5 Mcps Poisson (%) | at least 90, stretch 95 | 95.14 | 94.85 | 95.26 | model, 12,000 photons |
 
 | Row | Limit | Result | Condition and run |
 |---|---|---|---|
@@ -49,7 +49,18 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
 | Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The pixel rows in the first table come from the whole sign-off run that `bash .ci/run` made in a fresh clone for the drawn channel, before the model and the range-change rule were added (24 min 7 s of CI wall time on 8 cores). The model rows come from `make detection`, which runs the model bench at each corner, and pixel_modes with light across both range changes was rerun at every corner (sim pixel_modes CORNER, missed 0 and extra 0). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run" come from the whole sign-off run that `bash .ci/run` made in a fresh clone (all 20 rows met and the stretch row printed, 26 min 21 s of CI wall time on 8 cores). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the project, and the named item must go from pass to fail.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| bias_cascode_loop | the bias block's cascode-gate branch takes its gate from the node it feeds | startup row |
+| reference_diode_width | the bias reference diode drawn 5 um wide in place of 2 um, so the comparators run on about 40% of their current | model_dead_time row |
+| holdoff_load_one_low | the sequencer's hold-off counter loaded one count low | seq_bench row |
+| reset_device_finger_width | the driver's reset device drawn at its finger width | LVS of the drawn channel (signoff/apagate_channel.toml) |
 
 ## Commands
 

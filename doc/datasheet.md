@@ -110,13 +110,13 @@ The detection ratio is taken on the real-number model of the pixel (doc/model.md
 | Parameter | tt | slow_cold | fast_hot | Unit | Specification limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Detection, weak range at 1 Mcps | 99.69 (99.58 to 99.78) | 99.69 (99.58 to 99.78) | 99.70 (99.59 to 99.78) | % | at least 90 | model | signoff run |
-| Detection, strong range at 5 Mcps | 95.24 (94.85 to 95.61) | 94.95 (94.55 to 95.33) | 95.36 (94.97 to 95.73) | % | at least 90, stretch 95 | model | signoff run |
+| Detection, strong range at 5 Mcps | 95.14 (94.74 to 95.51) | 94.85 (94.44 to 95.23) | 95.26 (94.86 to 95.62) | % | at least 90, stretch 95 | model | signoff run |
 | Mean dead time, strong range, transistors | 12.00 | 12.89 | 11.60 | ns | | extracted, sequencer co-simulated | signoff run |
 | Mean dead time, strong range, model | 12.25 | 12.88 | 11.84 | ns | | model | signoff run |
-| Mean dead time, weak range, transistors and model | 74.46, 74.46 | 74.85, 74.84 | 74.30, 74.30 | ns | | extracted and model | signoff run |
-| Model against transistors, larger error of the two means | 2.05 | 0.04 | 2.14 | % | at most 5 | model and extracted | signoff run |
+| Mean dead time, weak range, transistors and model | 74.25, 74.25 | 74.64, 74.63 | 74.09, 74.09 | ns | | extracted and model | signoff run |
+| Model against transistors, larger error of the two means | 2.06 | 0.06 | 2.14 | % | at most 5 | model and extracted | signoff run |
 
-The 95% Wilson interval is given in brackets. The stretch figure of 95% in the strong range is met at tt and fast_hot and missed by 0.05 points at slow_cold, where the mean dead time is longest. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
+The 95% Wilson interval is given in brackets. The stretch figure of 95% in the strong range is met at tt and fast_hot and missed by 0.15 points at slow_cold, where the mean dead time is longest. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
 
 ![Detection ratio against photon rate on the model, both ranges, three corners](detection.png)
 

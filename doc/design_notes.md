@@ -49,5 +49,6 @@ These notes record where the design left the plan and each design failure met on
 - **The model then spun at one instant.** A due time a fraction of a picosecond after the present rounded to a zero delay, and the scheduler woke again at once without reaching it. Fix: a due time within half the time precision counts as reached.
 - **A photon under RST was counted as lost.** The re-arm's due time was not cancelled when a photon latched during RST, so the channel went back to armed while the avalanche was held, and its STOP after RST was not counted. The model's unit test of a photon under the in-window RST found it. Fix: an onset cancels the re-arm.
 - **The model's waveform dump showed edges early.** The rows written between edges took the new logic levels as soon as they changed, so the row before an edge already held them, and a STOP crossing came out 10 ps early. With the diode level, the row before a held avalanche already showed the held level, and the photon under the RST at reset release got 17.75 ns of dead time in place of 16.13 ns (sim model tt). Fix: rows between edges repeat the levels of the last edge rows, and the row just before an edge repeats the diode levels of the row before it.
-- **A slow comparator stopped the model bench with no figure.** The planted fault reference_diode_width leaves the comparators on about 40% of their current. After the 5 ns in-window RST raw is still high, STOP rises again with no photon and the channel re-arms over and over. The first parameter decks took the re-arm time from the in-window RST, found no re-arm and stopped, and the comparison first required the same onsets in both runs. Fix: every parameter comes from a 10 ns RST or from no RST, and each run's mean is taken over its own onsets, with the onsets that do not match printed. The fault now gives 19.33 ns against the model's 13.50 ns in the strong range at tt, an error of 30% (sim model tt on the patched copy).
+- **A slow comparator stopped the model bench with no figure.** The planted fault reference_diode_width leaves the comparators on about 40% of their current. After the 5 ns in-window RST raw is still high, STOP rises again with no photon and the channel re-arms over and over. The first parameter decks took the re-arm time from the in-window RST, found no re-arm and stopped, and the comparison first required the same onsets in both runs. Fix: every parameter comes from a 10 ns RST or from no RST, and each run's mean is taken over its own onsets, with the onsets that do not match printed. In the next whole run the fault gave 30.2% at tt (19.33 ns against the model's 13.50 ns in the strong range) and 0.22% at slow_cold, and its run at fast_hot stopped again, because B was still not re-armed when the 270 ns deck of the first two windows ended. An onset that a record cuts short now keeps its dead time to the end of the record, a lower bound, and is counted in unfinished_strong_onsets. The fault then gives 79.3% at fast_hot (sim model fast_hot on the patched copy).
 - **One strong photon changes its sampling edge in the model at tt and fast_hot.** The STOP delay recovers for about 10 ns after RST falls: photons 1 to 2.5 ns after RST give 2.075 to 2.083 ns on the transistors, photons 4 to 5 ns after give 2.09 to 2.10 ns, and the strong parameter photon, 16 ns after its RST, gives 2.13 ns (sim model tt). The photon on B at 203.0 ns raises STOP 19 ps before a falling edge on the transistors and 32 ps after it in the model, so its model dead time is 5 ns longer. That one photon is most of the 2.05% at tt and the 2.14% at fast_hot. Not changed. The mean over Poisson light sees mostly settled photons, and the model keeps one STOP delay for each state of the other channel.
+- **The model bench hung in a fresh clone.** The first whole run of the model bench was made below a folder with capitals in its name. ngspice lowers the case of the path in a d_cosim sim_args, so Icarus found no sequencer image, and the decks either ran with a sequencer of no ports or hung at their start until the bench's time limit. Fix: the decks name the sequencer through a link in the run folder (sequencer.vvp), and a unit test holds it.
