@@ -391,6 +391,10 @@ test "rearm: an avalanche during the re-arm ends the first dead time" {
 test "rearm: an onset with no RST after it fails" {
     set table [events::read [case_file rearm_no_rst [channel_a 10 12 21 5 8]]]
     fails {events::rearm $table a $vdd} "channel a: onset at 10.000 ns has no RST edge after it"
+    # kept to the file's end at 400 ns with unfinished = end
+    lassign [lindex [events::rearm $table a $vdd end] 0] onset dead rearm open_end
+    near $dead 390
+    equal $open_end 1
 }
 
 test "rearm: a terminal that never settles fails" {
@@ -400,35 +404,30 @@ test "rearm: a terminal that never settles fails" {
     fails {events::rearm $table a $vdd} "channel a: onset at 10.000 ns not re-armed*"
 }
 
-test "rearm: settling cut off by the end of the file fails" {
+# Channel a re-armed by an RST at 20 ns, with the file cut off at 25 ns before it settles
+proc cut_off_table {name} {
     set columns [channel_a 10 12 21 20]
-    dict for {name points} $columns {
+    dict for {signal points} $columns {
         set cut {}
         foreach {time value} $points {
             if {$time < 25} {
                 lappend cut $time $value
             }
         }
-        dict set columns $name [concat $cut 25 [sample $points 25]]
+        dict set columns $signal [concat $cut 25 [sample $points 25]]
     }
-    set table [events::read [case_file rearm_cut_off $columns]]
+    events::read [case_file $name $columns]
+}
+
+test "rearm: settling cut off by the end of the file fails" {
+    set table [cut_off_table rearm_cut_off]
     fails {events::rearm $table a $vdd} "*not re-armed*before the file ends"
 }
 
 # The same file read with unfinished = end: the onset at 10 ns keeps the 15 ns to the file's
 # end at 25 ns, marked as a lower bound
 test "rearm: an unfinished onset can be kept to the end of the file" {
-    set columns [channel_a 10 12 21 20]
-    dict for {name points} $columns {
-        set cut {}
-        foreach {time value} $points {
-            if {$time < 25} {
-                lappend cut $time $value
-            }
-        }
-        dict set columns $name [concat $cut 25 [sample $points 25]]
-    }
-    set table [events::read [case_file rearm_kept_to_end $columns]]
+    set table [cut_off_table rearm_kept_to_end]
     lassign [lindex [events::rearm $table a $vdd end] 0] onset dead rearm open_end
     near $onset 10
     near $dead 15

@@ -49,7 +49,7 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
 | Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The first table and the figures marked "signoff run" come from the whole sign-off run that `bash .ci/run` made in a fresh clone (all 20 rows met and the stretch row printed, 26 min 21 s of CI wall time on 8 cores). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run" come from the whole sign-off run that `bash .ci/run` made in a fresh clone, which ended SIGNOFF PASS for both configurations: all 20 rows met, the stretch row printed, every planted fault caught, 28 min 50 s of CI wall time on 8 cores. The run before it gave the same figures. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 ## Planted faults
 
@@ -78,11 +78,11 @@ The corner crossings, outside CI (about 11 minutes on 8 cores), with their table
 
     make crossings
 
-The model bench at one corner, which runs the parameter decks and the two transistor records, compares the model with them and prints the detection ratios (about 5 minutes, four simulations at once):
+The model bench at one corner, which runs the parameter decks and the two transistor records, compares the model with them and prints the detection ratios (about 2.5 minutes, five simulations at once):
 
     signoff sim signoff/apagate.toml model --corner tt
 
-Outside CI: `make detection` sweeps the photon rate from 0.1 to 20 Mcps in both ranges at the three corners on the model (about 10 minutes on 8 cores) and writes doc/detection.md and doc/detection.png. `make model-params` refreshes model/apagate_pixel_tt.params, the tt parameters that seq_bench reads. `make flow` runs the sequencer through the stock OpenROAD flow by itself (about 2 minutes), and `make plots` remakes the datasheet's cycle picture and the layout picture.
+Outside CI: `make detection` sweeps the photon rate from 0.1 to 20 Mcps in both ranges at the three corners on the model (about 12 minutes on 8 cores) and writes doc/detection.md and doc/detection.png. `make model-params` refreshes model/apagate_pixel_tt.params, the tt parameters that seq_bench reads. `make flow` runs the sequencer through the stock OpenROAD flow by itself (about 2 minutes), and `make plots` remakes the datasheet's cycle picture and the layout picture.
 
 The project needs `signoff`, the sign-off command of this workplace, installed on the machine. `make signoff` runs `signoff run signoff/apagate.toml`, which simulates every bench at every corner and judges each figure against the specification. signoff/apagate_channel.toml signs off the drawn channel alone: zero DRC errors in the kit's KLayout deck, an LVS match, and the STOP delay of the extracted channel at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every miss is listed in signoff/pending with its reason. `bash .ci/run` builds everything from source, runs the tests and the sign-off of both configurations, and prints signoff/pending and its own wall time.
 

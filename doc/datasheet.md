@@ -120,7 +120,7 @@ The 95% Wilson interval is given in brackets. The stretch figure of 95% in the s
 
 ![Detection ratio against photon rate on the model, both ranges, three corners](detection.png)
 
-The curve comes from `make detection`, which sweeps the rate from 0.1 to 20 Mcps with 12,000 photons a point (doc/detection.md, plotted by doc/plots/detection.gp). Each point has its own seed, so the sweep's points at 1 and 5 Mcps differ from the rows above by the spread of the light itself. At 5 Mcps in the strong range the sweep gives 94.33% at tt (seed 105), and eight seeds at tt gave 94.46 to 95.25% (a scratch run of the model at tt), so the stretch figure of 95% is not held as met. Above about 10 Mcps the strong range detects more than the weak range, because its in-window re-arm takes about 12 ns against the weak range's hold-off of about 75 ns.
+The curve comes from `make detection`, which sweeps the rate from 0.1 to 20 Mcps with 12,000 photons a point (doc/detection.md, plotted by doc/plots/detection.gp). Each point has its own seed, so the sweep's points at 1 and 5 Mcps differ from the rows above by the spread of the light itself. At 5 Mcps in the strong range the sweep gives 94.33% at tt (seed 105), and eight seeds at tt, the row's seed among them, gave 94.33 to 95.14% with a mean of 94.69% (a scratch run of the model with model/apagate_pixel_tt.params), so the stretch figure of 95% is not held as met. Above about 10 Mcps the strong range detects more than the weak range, because its in-window re-arm takes about 12 ns against the weak range's hold-off of about 75 ns.
 
 ## Timing
 

@@ -8,7 +8,7 @@ These notes record where the design left the plan and each design failure met on
 - The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0. This was checked in ngspice for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, including ng = 4, so the schematics give no junction areas.
 - Estimated wire loads are plain capacitors of 1 to 5 fF, each labelled. The leaves of the drawn channel lost theirs, and the channel is simulated as extracted (capacitance only). The bias block and the ladder keep their estimates, and the STOP route from the channel to the sequencer keeps a 5 fF estimate in spice/apagate_pixel.spice.
 - The extraction slows the long benches by about 1.9 times. Before every row moved to the extracted channel, pixel_weak at tt took 10 min 10 s of CPU on the schematics (sim pixel_weak tt, 54.61 uA, no photon missed) and 19 min 7 s with the channel extracted from an earlier drawn cut with longer comparator wiring (the same bench in a copy of the project, 54.82 uA, no photon missed). The machine was shared with other runs during both, so the wall times (10 min 20 s and 19 min 22 s) are only a guide.
-- The whole of `bash .ci/run` in a fresh clone took 24 min 7 s of wall time on 8 cores with the extracted channel, within the 30-minute aim.
+- The whole of `bash .ci/run` in a fresh clone took 28 min 50 s of wall time on 8 cores with the model, its planted fault and the sequencer's flow, within the 30-minute aim (24 min 7 s before them). The model bench takes about 2.5 minutes a corner on free cores (sim model tt in a fresh clone), and its fault reruns it at every corner with two cores each.
 - The sequencer reaches the channels through dac_bridge outputs with 100 ps edges and two kit inverters each, and every bench-driven RST and GATE passes through the same buffer. The bench logic has its own supply, so the analog current is the pixel's alone.
 
 ## Departures from the plan
@@ -49,6 +49,6 @@ These notes record where the design left the plan and each design failure met on
 - **The model then spun at one instant.** A due time a fraction of a picosecond after the present rounded to a zero delay, and the scheduler woke again at once without reaching it. Fix: a due time within half the time precision counts as reached.
 - **A photon under RST was counted as lost.** The re-arm's due time was not cancelled when a photon latched during RST, so the channel went back to armed while the avalanche was held, and its STOP after RST was not counted. The model's unit test of a photon under the in-window RST found it. Fix: an onset cancels the re-arm.
 - **The model's waveform dump showed edges early.** The rows written between edges took the new logic levels as soon as they changed, so the row before an edge already held them, and a STOP crossing came out 10 ps early. With the diode level, the row before a held avalanche already showed the held level, and the photon under the RST at reset release got 17.75 ns of dead time in place of 16.13 ns (sim model tt). Fix: rows between edges repeat the levels of the last edge rows, and the row just before an edge repeats the diode levels of the row before it.
-- **A slow comparator stopped the model bench with no figure.** The planted fault reference_diode_width leaves the comparators on about 40% of their current. After the 5 ns in-window RST raw is still high, STOP rises again with no photon and the channel re-arms over and over. The first parameter decks took the re-arm time from the in-window RST, found no re-arm and stopped, and the comparison first required the same onsets in both runs. Fix: every parameter comes from a 10 ns RST or from no RST, and each run's mean is taken over its own onsets, with the onsets that do not match printed. In the next whole run the fault gave 30.2% at tt (19.33 ns against the model's 13.50 ns in the strong range) and 0.22% at slow_cold, and its run at fast_hot stopped again, because B was still not re-armed when the 270 ns deck of the first two windows ended. An onset that a record cuts short now keeps its dead time to the end of the record, a lower bound, and is counted in unfinished_strong_onsets. The fault then gives 79.3% at fast_hot (sim model fast_hot on the patched copy).
+- **A slow comparator stopped the model bench with no figure.** The planted fault reference_diode_width leaves the comparators on about 40% of their current. After the 5 ns in-window RST raw is still high, STOP rises again with no photon and the channel re-arms over and over. The first parameter decks took the re-arm time from the in-window RST, found no re-arm and stopped, and the comparison first required the same onsets in both runs. Fix: every parameter comes from a 10 ns RST or from no RST, and each run's mean is taken over its own onsets, with the onsets that do not match printed. In the next whole run the fault gave 30.2% at tt (19.33 ns against the model's 13.50 ns in the strong range) and 0.22% at slow_cold, and its run at fast_hot stopped again, because B was still not re-armed when the 270 ns deck of the first two windows ended. An onset that a record cuts short now keeps its dead time to the end of the record, a lower bound, and is counted in unfinished_strong_onsets. The fault then gives 79.3% at fast_hot (sim model fast_hot on the patched copy), and in the last whole run it gave 30.2%, 0.22% and 79.3% at tt, slow_cold and fast_hot and was caught.
 - **One strong photon changes its sampling edge in the model at tt and fast_hot.** The STOP delay recovers for about 10 ns after RST falls: photons 1 to 2.5 ns after RST give 2.075 to 2.083 ns on the transistors, photons 4 to 5 ns after give 2.09 to 2.10 ns, and the strong parameter photon, 16 ns after its RST, gives 2.13 ns (sim model tt). The photon on B at 203.0 ns raises STOP 19 ps before a falling edge on the transistors and 32 ps after it in the model, so its model dead time is 5 ns longer. That one photon is most of the 2.05% at tt and the 2.14% at fast_hot. Not changed. The mean over Poisson light sees mostly settled photons, and the model keeps one STOP delay for each state of the other channel.
 - **The model bench hung in a fresh clone.** The first whole run of the model bench was made below a folder with capitals in its name. ngspice lowers the case of the path in a d_cosim sim_args, so Icarus found no sequencer image, and the decks either ran with a sequencer of no ports or hung at their start until the bench's time limit. Fix: the decks name the sequencer through a link in the run folder (sequencer.vvp), and a unit test holds it.
