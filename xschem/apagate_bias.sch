@@ -88,6 +88,11 @@ N 760 -100 760 -150 {lab=vcas}
 N 760 -150 820 -150 {lab=vcas}
 C {lab_pin.sym} 820 -100 2 0 {name=l21 lab=vss}
 T {narrow long HV diode, about 0.15 V above the cascode's Vgs, leaves vdd - vcas of 0.14 V at ss, 1.08 V} 840 -40 0 0 0.18 0.18 {}
+N 1120 -150 1120 -130 {lab=vcas}
+C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -70 0 0 {name=l31 lab=vss}
+T {about 150 fF, holds the shared vcas} 1140 -120 0 0 0.18 0.18 {}
+T {against kicks from either pad} 1140 -100 0 0 0.18 0.18 {}
 T {KEEPER GATE} 980 -470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -330 0 0 {name=MPK l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 -400 1020 -360 {lab=vdd}

@@ -24,7 +24,13 @@ N 330 100 720 100 {lab=vss}
 N 720 100 730 100 {lab=vss}
 N 730 100 1100 100 {lab=vss}
 N 1100 100 1110 100 {lab=vss}
-N 1110 100 1500 100 {lab=vss}
+N 1110 100 1220 100 {lab=vss}
+N 1220 100 1230 100 {lab=vss}
+N 1230 100 1320 100 {lab=vss}
+N 1320 100 1330 100 {lab=vss}
+N 1330 100 1380 100 {lab=vss}
+N 1380 100 1390 100 {lab=vss}
+N 1390 100 1500 100 {lab=vss}
 N 1500 100 1510 100 {lab=vss}
 T {INPUT BUFFER} 100 -560 0 0 0.3 0.3 {}
 N 100 -220 260 -220 {lab=in}
@@ -38,8 +44,8 @@ N 320 -420 320 -310 {lab=vdd}
 N 320 -280 330 -280 {lab=vdd}
 N 330 -420 330 -280 {lab=vdd}
 N 320 -250 320 -220 {lab=in_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {drives a 20u pull-down and M3, M4} 420 -165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slow fall, so M6 lets go of out only as M8 takes over} 420 -165 0 0 0.18 0.18 {}
 N 320 -220 320 -190 {lab=in_n}
 N 320 -130 320 100 {lab=vss}
 N 320 -160 330 -160 {lab=vss}
@@ -88,7 +94,8 @@ N 1100 -500 1100 -410 {lab=vddh}
 N 1090 -380 1100 -380 {lab=vddh}
 N 1090 -500 1090 -380 {lab=vddh}
 N 1100 -350 1100 -270 {lab=out_n}
-N 1100 -270 1100 -90 {lab=out_n}
+N 1100 -270 1100 -140 {lab=out_n}
+N 1100 -140 1100 -90 {lab=out_n}
 N 1140 -380 1180 -380 {lab=out}
 N 1180 -380 1180 -300 {lab=out}
 N 1180 -300 1500 -300 {lab=out}
@@ -100,9 +107,37 @@ N 1500 -380 1510 -380 {lab=vddh}
 N 1510 -500 1510 -380 {lab=vddh}
 N 1500 -350 1500 -300 {lab=out}
 N 1500 -300 1500 -200 {lab=out}
-N 1500 -200 1500 -90 {lab=out}
+N 1500 -200 1500 -110 {lab=out}
+N 1500 -110 1500 -90 {lab=out}
 N 1460 -380 1420 -380 {lab=out_n}
 N 1420 -380 1420 -270 {lab=out_n}
 N 1420 -270 1100 -270 {lab=out_n}
 C {lab_wire.sym} 1250 -270 0 0 {name=l4 lab=out_n}
 N 1500 -200 1800 -200 {lab=out}
+T {HOLD} 1200 -190 0 0 0.3 0.3 {}
+N 1100 -140 1220 -140 {lab=out_n}
+N 1220 -140 1320 -140 {lab=out_n}
+N 1220 -140 1220 -90 {lab=out_n}
+C {lab_pin.sym} 1160 -60 0 0 {name=l5 lab=out}
+N 1160 -60 1180 -60 {lab=out}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1220 -30 1220 100 {lab=vss}
+N 1220 -60 1230 -60 {lab=vss}
+N 1230 -60 1230 100 {lab=vss}
+N 1320 -140 1320 -90 {lab=out_n}
+C {lab_pin.sym} 1260 -60 0 0 {name=l6 lab=vddh}
+N 1260 -60 1280 -60 {lab=vddh}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M9 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1320 -30 1320 100 {lab=vss}
+N 1320 -60 1330 -60 {lab=vss}
+N 1330 -60 1330 100 {lab=vss}
+N 1380 -110 1500 -110 {lab=out}
+N 1380 -110 1380 -90 {lab=out}
+C {lab_pin.sym} 1340 -60 0 0 {name=l7 lab=out_n}
+N 1340 -60 1360 -60 {lab=out_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -60 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1380 -30 1380 100 {lab=vss}
+N 1380 -60 1390 -60 {lab=vss}
+N 1390 -60 1390 100 {lab=vss}
+T {M10 and M11 hold the low side while its pull-down turns off.} 100 165 0 0 0.18 0.18 {}
+T {M9 is always on (about 5 uA): with vdd absent it sets out high and out_n low.} 100 190 0 0 0.18 0.18 {}

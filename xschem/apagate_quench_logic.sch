@@ -190,14 +190,14 @@ N 260 700 280 700 {lab=rst}
 N 260 700 260 760 {lab=rst}
 N 260 760 260 820 {lab=rst}
 N 260 820 280 820 {lab=rst}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum} 420 695 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the precharge and the reset level shifter} 420 695 0 0 0.18 0.18 {}
 N 320 300 320 670 {lab=vdd}
 N 320 700 330 700 {lab=vdd}
 N 330 300 330 700 {lab=vdd}
 N 320 730 320 760 {lab=rst_n}
 N 320 760 320 790 {lab=rst_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 820 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {turns the precharge on fast} 420 815 0 0 0.18 0.18 {}
 N 320 850 320 880 {lab=vss}
 N 320 820 330 820 {lab=vss}
