@@ -44,8 +44,8 @@ apagate_quench_logic   XM7    pmos    1     0.13  1  q1       rst      vdd
 apagate_quench_logic   XM8    pmos    1     0.13  1  q        hold     q1
 apagate_quench_logic   XM9    nmos    0.5   0.13  1  q        hold     vss
 apagate_quench_logic   XM10   nmos    0.5   0.13  1  q        rst      vss
-apagate_quench_logic   XM11   pmos    0.5   0.13  1  rst_n    rst      vdd
-apagate_quench_logic   XM12   nmos    0.5   0.13  1  rst_n    rst      vss
+apagate_quench_logic   XM11   pmos    2     0.13  1  rst_n    rst      vdd
+apagate_quench_logic   XM12   nmos    1     0.13  1  rst_n    rst      vss
 apagate_quench_logic   XM13   pmos    0.5   0.13  1  sn       raw      vdd
 apagate_quench_logic   XM14   pmos    0.5   0.13  1  sn       late     vdd
 apagate_quench_logic   XM19   pmos    0.5   0.13  1  sn       rst_n    vdd
@@ -55,26 +55,38 @@ apagate_quench_logic   XM20   nmos    0.9   0.13  1  s2       rst_n    vss
 apagate_quench_logic   XM17   pmos    2     0.13  1  stop     sn       vdd
 apagate_quench_logic   XM18   nmos    1     0.13  1  stop     sn       vss
 apagate_level_shifter  XM1    pmos    3     0.13  1  in_n     in       vdd
-apagate_level_shifter  XM2    nmos    1.5   0.13  1  in_n     in       vss
+apagate_level_shifter  XM2    nmos    0.15  0.4   1  in_n     in       vss
 apagate_level_shifter  XM3    pmos    3     0.13  1  in_d     in_n     vdd
 apagate_level_shifter  XM4    nmos    1.5   0.13  1  in_d     in_n     vss
 apagate_level_shifter  XM5    nmosHV  20    0.45  4  out_n    in_d     vss
 apagate_level_shifter  XM6    nmosHV  20    0.45  4  out      in_n     vss
 apagate_level_shifter  XM7    pmosHV  0.3   0.4   1  out_n    out      vddh
 apagate_level_shifter  XM8    pmosHV  0.3   0.4   1  out      out_n    vddh
-apagate_quench_driver  XM1    pmosHV  1     0.4   1  gate_q1  quench   vddh
+apagate_level_shifter  XM9    nmosHV  0.3   20    1  out_n    vddh     vss
+apagate_level_shifter  XM10   nmosHV  1     0.45  1  out      out_n    vss
+apagate_level_shifter  XM11   nmosHV  1     0.45  1  out_n    out      vss
+apagate_quench_driver  XM1    pmosHV  0.3   2     1  gate_q1  quench   vddh
 apagate_quench_driver  XM2    nmosHV  0.5   0.45  1  gate_q1  quench   vss
-apagate_quench_driver  XM3    pmosHV  1     0.4   1  gate_q2  gate_q1  vddh
+apagate_quench_driver  XM16   pmosHV  1     0.4   1  gate_q1  reset_n  vddh
+apagate_quench_driver  XM17   nmosHV  6     0.45  2  gate_q1  pad      trigger_1
+apagate_quench_driver  XM18   nmosHV  6     0.45  2  trigger_1 reset_n trigger_2
+apagate_quench_driver  XM19   nmosHV  6     0.45  2  trigger_2 settled  vss
+apagate_quench_driver  XM3    pmosHV  8     0.4   2  gate_q2  gate_q1  vddh
 apagate_quench_driver  XM4    nmosHV  2     0.45  1  gate_q2  gate_q1  vss
 apagate_quench_driver  XM5    pmosHV  8     0.4   2  gate_p   gate_q2  vddh
-apagate_quench_driver  XM6    nmosHV  1     0.45  1  gate_p   gate_q2  vss
+apagate_quench_driver  XM6    nmosHV  12    0.45  3  gate_p   gate_q2  vss
 apagate_quench_driver  XM7    pmosHV  1     0.4   1  gate_r1  reset_n  vddh
 apagate_quench_driver  XM8    nmosHV  0.5   0.45  1  gate_r1  reset_n  vss
 apagate_quench_driver  XM9    pmosHV  2     0.4   1  gate_r2  gate_r1  vddh
 apagate_quench_driver  XM10   nmosHV  1     0.45  1  gate_r2  gate_r1  vss
+apagate_quench_driver  XM20   pmosHV  0.5   0.4   1  settle_n reset_n  vddh
+apagate_quench_driver  XM21   nmosHV  0.3   10    1  settle_n reset_n  vss
+apagate_quench_driver  XC1    cmim    4     4     1  settle_n -        vss
+apagate_quench_driver  XM22   pmosHV  0.5   0.4   1  settled  settle_n vddh
+apagate_quench_driver  XM23   nmosHV  0.5   0.45  1  settled  settle_n vss
 apagate_quench_driver  XM11   pmosHV  3     0.4   1  gate_n   gate_r2  vddh
 apagate_quench_driver  XM12   nmosHV  4     0.45  2  gate_n   gate_r2  vss
-apagate_quench_driver  XM13   pmosHV  20    0.4   4  pad      gate_p   vddh
+apagate_quench_driver  XM13   pmosHV  40    0.4   8  pad      gate_p   vddh
 apagate_quench_driver  XM14   nmosHV  10    0.45  2  pad      gate_n   vss
 apagate_quench_driver  XM15   nmosHV  0.3   2     1  pad      nkeep    vss
 """
@@ -92,7 +104,7 @@ xsense         apagate_sense          pad s rst_n vcas pbias vdd vss
 xcomparator    apagate_comparator     s vth raw nbias vdd vss
 xlogic         apagate_quench_logic   raw gate rst q stop rst_n vdd vss
 xshift_quench  apagate_level_shifter  q quench quench_n vdd vddh vss
-xshift_reset   apagate_level_shifter  rst reset reset_n vdd vddh vss
+xshift_reset   apagate_level_shifter  rst_n reset_n reset vdd vddh vss
 xdriver        apagate_quench_driver  quench reset_n pad nkeep vddh vss
 """
 CHANNEL_PORTS = "pad stop rst gate vth nbias pbias vcas nkeep vdd vddh vss".split()
@@ -117,7 +129,7 @@ ROWS = [
     ("compare_n", "nmos even", """
         ptap xcomparator.XMTAIL dummy:xcomparator.XM1 xcomparator.XM1 xcomparator.XM2
         xcomparator.XM2 xcomparator.XM1 dummy:xcomparator.XM1 +1.4 xcomparator.XM6
-        xcomparator.XM8 xcomparator.XM10 xshift_quench.XM2 xshift_quench.XM4 xshift_reset.XM2
+        xcomparator.XM8 xcomparator.XM10 +2.6 xshift_quench.XM2 xshift_quench.XM4 xshift_reset.XM2
         xshift_reset.XM4 ptap"""),
     ("compare_p", "pmos flipped", """
         ntap dummy:xcomparator.XM4@dummy:xcomparator.XM1 xcomparator.XM4@xcomparator.XM1
@@ -127,28 +139,36 @@ ROWS = [
         xcomparator.XM9@xcomparator.XM10 xcomparator.XM4S ntap"""),
     ("sense_p", "pmos", """
         ntap dummy:xsense.XMLOAD1 xsense.XMLOAD1 xsense.XMLOAD2 dummy:xsense.XMLOAD2 xsense.XMPRE
-        xshift_quench.XM1 xshift_quench.XM3 xshift_reset.XM1 xshift_reset.XM3 ntap"""),
+        =20.4 xshift_quench.XM1 xshift_quench.XM3 xshift_reset.XM1 xshift_reset.XM3 ntap"""),
     ("guard", "guard", ""),
     ("shift_n", "nmosHV flipped", """
         ptap xsense.XMIN xsense.XMCAS ptap xshift_reset.XM5 xshift_reset.XM6 ptap
         xshift_quench.XM5 xshift_quench.XM6 ptap"""),
+    ("keep_reset", "nmosHV", """
+        ptap xshift_reset.XM9 xshift_reset.XM11 xshift_reset.XM10 ptap"""),
+    ("keep_quench", "nmosHV flipped", """
+        ptap xshift_quench.XM9 xshift_quench.XM11 xshift_quench.XM10 ptap"""),
+    ("trigger", "nmosHV", """
+        ptap xdriver.XM17 xdriver.XM18 xdriver.XM19 xdriver.XM21 ptap"""),
     ("high_p", "pmosHV flipped", """
-        ntap xdriver.XM13 ntap +2.5 xdriver.XM11 +0.5 xdriver.XM9 +0.05 xdriver.XM7 xdriver.XM5
-        xdriver.XM3 +0.05 xdriver.XM1 xshift_reset.XM7 xshift_reset.XM8 xshift_quench.XM7
-        xshift_quench.XM8 ntap"""),
+        ntap xdriver.XM16 xdriver.XM1 xdriver.XM3 +0.15 xdriver.XM5 +0.54 xdriver.XM7 +0.1 xdriver.XM9
+        +0.5 xdriver.XM11 +0.5 xdriver.XM22 xdriver.XM20 xshift_reset.XM7 xshift_reset.XM8
+        xshift_quench.XM7 xshift_quench.XM8 ntap"""),
     ("high_n", "nmosHV", """
-        ptap xdriver.XM14@xdriver.XM13 xdriver.XM15 ptap xdriver.XM12@xdriver.XM11
-        xdriver.XM10@xdriver.XM9 xdriver.XM8@xdriver.XM7 xdriver.XM6@xdriver.XM5
-        xdriver.XM4@xdriver.XM3 xdriver.XM2@xdriver.XM1 ptap"""),
+        ptap xdriver.XM2@xdriver.XM1 xdriver.XM4@xdriver.XM3 xdriver.XM6@xdriver.XM5
+        xdriver.XM8@xdriver.XM7 xdriver.XM10@xdriver.XM9 xdriver.XM12@xdriver.XM11
+        xdriver.XM23@xdriver.XM22 ptap"""),
 ]
 
 # TRACKS
 # Metal2 lanes of the channel under each row (and "top"), from the bottom up.
 # Source and drain stubs come from the row below, gate stubs from the row above.
+# "net:w" draws a lane w um wide.
 TRACKS = {
     "logic_n": [
         "stop",
-        "logic.late_n logic.late logic.gate_n q logic.s1",
+        "logic.late_n logic.late logic.gate_n logic.s1",
+        "q",
         "logic.hold rst_n",
         "logic.sn",
         "logic.s2",
@@ -157,113 +177,165 @@ TRACKS = {
     "logic_p": [
         "gate logic.late_n logic.late",
         "rst",
+        "vss",
         "raw",
         "logic.gate_n logic.hold rst_n",
         "logic.sn",
     ],
     "compare_n": [
         "vdd",
-        "logic.late_n logic.late logic.gate_n logic.hold rst_n rst",
-        "s logic.q1 logic.sn stop shift_reset.in_n",
-        "nbias comparator.o2 comparator.raw_n shift_quench.in_n",
-        "logic.h1 q",
-        "vth",
+        "logic.late_n logic.late logic.gate_n logic.hold stop",
+        "logic.h1 logic.q1 logic.sn",
+        "rst_n",
+        "q",
         "vss",
+        "s comparator.o2 comparator.raw_n shift_quench.in_n",
+        "vth shift_reset.in_n",
+        "nbias",
     ],
     "compare_p": [
         "vss",
         "comparator.tail shift_reset.in_d",
-        "comparator.o1 comparator.o2 comparator.raw_n shift_quench.in_n",
+        "comparator.o1 comparator.o2 raw shift_quench.in_n",
         "comparator.m comparator.hx shift_reset.in_n",
-        "raw shift_quench.in_d",
+        "comparator.raw_n shift_quench.in_d",
         "vdd",
     ],
     "sense_p": [
+        "comparator.m comparator.o1",
+        "comparator.o2 comparator.raw_n",
+        "raw",
         "vdd",
-        "comparator.m rst_n comparator.raw_n",
-        "pbias comparator.o1 comparator.o2 raw",
-        "q shift_quench.in_n",
-        "rst shift_reset.in_n",
+        "pbias rst_n",
+        "q shift_quench.in_n shift_reset.in_n",
     ],
     "guard": [
         "vdd",
         "s shift_quench.in_n",
-        "shift_reset.in_d",
         "shift_quench.in_d",
         "shift_reset.in_n",
+        "shift_reset.in_d",
     ],
     "shift_n": [
-        "sense.x s reset_n quench_n",
-        "reset quench",
-        "vss",
+        "sense.x s reset quench",
+        "reset_n",
+        "quench_n",
+        "vss:0.8",
     ],
-    "high_p": [
-        "vcas driver.gate_n shift_reset.in_n quench_n",
-        "pad",
-        "shift_reset.in_d reset_n quench",
-        "driver.gate_p driver.gate_q2 shift_quench.in_n",
-        "driver.gate_r2 reset",
-        "driver.gate_r1 driver.gate_q1",
+    "keep_reset": [
+        "vcas shift_reset.in_d",
+        "shift_reset.in_n",
         "shift_quench.in_d",
+        "shift_quench.in_n",
+        "reset",
+        "reset_n",
+        "vss",
         "vddh",
+        "pad",
     ],
-    "high_n": [
-        "nkeep driver.gate_r2 driver.gate_r1 driver.gate_q2 driver.gate_q1 quench_n",
-        "driver.gate_p reset_n",
-        "driver.gate_n reset",
+    "keep_quench": [
+        "reset",
+        "reset_n",
+        "vss:0.8",
+        "quench_n",
         "quench",
     ],
-    "top": [
-        "vss",
+    "trigger": [
+        "vddh",
+        "quench",
+        "quench_n",
+        "driver.settled",
+        "reset_n",
         "pad",
-        "driver.gate_n driver.gate_r2 driver.gate_q2",
-        "driver.gate_p driver.gate_q1",
-        "driver.gate_r1",
+    ],
+    "high_p": [
+        "driver.trigger_1 driver.settle_n",
+        "driver.trigger_2",
+        "vss:0.8",
+        "driver.gate_q1 driver.gate_r1 reset",
+        "driver.gate_q2 driver.gate_r2 reset_n",
+        "driver.gate_p driver.gate_n quench_n",
+        "driver.settled quench",
+        "vddh:0.8",
+    ],
+    "high_n": [
+        "reset_n",
+        "quench",
+        "driver.gate_q1 driver.gate_r1 driver.settle_n reset",
+        "driver.gate_q2 driver.gate_r2 quench_n",
+    ],
+    "top": [
+        "vss:0.8",
+        "driver.gate_q1 driver.gate_r1 driver.settled",
+        "driver.gate_q2 driver.gate_r2",
+        "driver.gate_p driver.gate_n",
+        "nkeep",
     ],
 }
 
-# Metal3 verticals at x (um)
+# Metal3 verticals at x (um). Those of the pad devices' gates come from their block.
 VERTICALS = {
-    "pad": [-3.0],
-    "vdd": [-1.7],
-    "vddh": [-1.7],
-    "vss": [-0.9],
+    "pad": [-3.8],
+    "vss": [-2.29],  # over the left side of the HV ring
+    "vdd": [-1.0],
+    "vddh": [27.0],  # over the right side of the pad NMOS well ring
+    "s": [4.9],
+    "driver.gate_q1": [5.5],
     "logic.late_n": [6.0],
-    "s": [5.455],
-    "driver.gate_n": [6.98],
+    "driver.gate_q2": [7.3],
     "logic.late": [7.59],
     "comparator.m": [8.405],
     "logic.gate_n": [9.25],
-    "driver.gate_p": [9.53],
-    "driver.gate_r2": [11.405],
     "logic.hold": [11.47],
-    "shift_reset.in_d": [12.535],
-    "driver.gate_r1": [13.06],
-    "q": [13.375],
-    "comparator.o1": [13.94],
-    "reset_n": [14.85],
-    "rst_n": [14.91],
-    "comparator.o2": [15.48],
-    "logic.sn": [16.02],
-    "driver.gate_q2": [16.43],
-    "comparator.raw_n": [16.59],
-    "raw": [17.15],
-    "reset": [17.5],
-    "rst": [17.705],
-    "driver.gate_q1": [18.035],
+    "driver.gate_r1": [12.4],
+    "comparator.o1": [13.8],
+    "driver.gate_r2": [13.9],
+    "comparator.o2": [14.8],
+    "raw": [15.8],
+    "driver.settled": [16.9],
+    "comparator.raw_n": [16.8],
+    "logic.sn": [17.5],
+    "driver.settle_n": [17.5],
     "stop": [18.26],
-    "shift_quench.in_d": [18.595],
-    "shift_quench.in_n": [19.145],
-    "shift_reset.in_n": [19.67],
-    "quench_n": [21.485],
-    "quench": [23.565],
+    "q": [18.8],
+    "rst_n": [19.3],
+    "reset": [20.2],
+    "reset_n": [20.8],
+    "shift_quench.in_n": [21.5],
+    "shift_quench.in_d": [22.2],
+    "shift_reset.in_n": [23.5],
+    "shift_reset.in_d": [24.4],
+    "quench_n": [25.0],
+    "quench": [25.6],
 }
 
-CAPACITOR = "xlogic.XC1"
-CAP_AT = (6.0, 4.0)  # top-plate landing, on the late_n vertical; the plate grows to the left
-EDGE = -2.4  # left edge, where the signal ports end
+# SHIELDS
+# Supply verticals on both sides of the comparator's high-impedance verticals, over the same
+# span, and supply lanes that run under a victim's lane wherever an aggressor lies beyond.
+SHIELDS = {
+    "s": ("vss", "vdd"),
+    "comparator.m": ("vdd", "vdd"),
+    "comparator.o1": ("vdd", "vss"),
+    "comparator.o2": ("vss", "vdd"),
+    "raw": ("vdd", "vss"),
+}
+SHIELD_PITCH = 0.5
+SHIELD_LANES = {
+    "logic_p": ("vss", ["raw"]),
+    "compare_n": ("vss", ["s", "comparator.o2", "comparator.raw_n"]),
+    "sense_p": ("vdd", ["comparator.m", "comparator.o1", "comparator.o2", "raw"]),
+    "keep_reset": ("vss", ["pad", "vcas"]),
+}
 
-WIDTH = {"pad": 1.0, "vss": 0.5, "vdd": 0.5, "vddh": 0.5}  # lanes and verticals
+PAD_DEVICES = ("xdriver.XM13", "xdriver.XM14", "xdriver.XM15")
+CAPACITORS = {  # top-plate landing on the top plate's vertical; the plate grows to the left
+    "xlogic.XC1": (6.0, 4.0),
+    "xdriver.XC1": (17.5, None),  # halfway between the settle_n lanes
+}
+EDGE = -3.0  # left edge, where the signal ports end
+
+WIDTH = {"pad": 0.5, "vss": 0.5, "vdd": 0.5, "vddh": 0.5}  # lanes
+TRUNK = {"pad": 0.5, "vss": 1.0, "vdd": 0.5, "vddh": 1.0}  # verticals
 STUB = {"pad": 0.3}  # Metal1 from the devices
 
 # RULES AND SPACINGS (um)
@@ -277,10 +349,24 @@ WIDE_SPACE = 0.25
 MIN_LANE = 0.8
 PAD = (0.29, 0.21)  # Via1 landing on Metal1
 M1_SPACE = 0.18
+M3_SPACE = 0.21
+M3_WIDE_SPACE = 0.24  # beside a line wider than 0.39 um over more than 1 um
+VIA_LANDING = 0.29  # Via2 landing on a 0.2 um vertical
 ROW_TO_LANE = 0.5  # source and drain side
 LANE_TO_ROW = 0.75  # gate side
 WELL_MARGIN = 1.3
 RAIL = {"nmos": "vss", "nmosHV": "vss", "pmos": "vdd", "pmosHV": "vddh", "guard": "vss"}
+
+# PAD DEVICES AND THEIR RINGS
+# Distances from a device's active to the inner edge of its first ring, and between rings.
+# In thick oxide the well must hold an n+ tie and stay off a p+ tie by 0.62 um (NW.e1,
+# NW.f1, NW.d1 of the kit's deck).
+RING = 1.0  # tap width of every pad ring
+TGO_WELL = 0.62
+RING_INSIDE = (0.6, 1.0, 0.6, 0.8)  # left, bottom, right, top
+STRAP_STEP = 1.2  # via stacks along a ring side
+PAD_SPINE = 1.6  # Metal3 width of the pad bar over the block
+DRAIN_FINGER = 0.8  # Metal3 from each pad drain up to the pad bar
 
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -381,7 +467,8 @@ def build_rows(chip, devices):
             name = token.split("@")[0]
             if name in devices:
                 uses[name] = uses.get(name, 0) + 1
-    missing = {name for name, device in devices.items() if device[0] != "cmim"} - set(uses)
+    missing = {name for name, device in devices.items() if device[0] != "cmim"}
+    missing -= set(uses) | set(PAD_DEVICES)
     if missing:
         raise SystemExit("not placed: " + " ".join(sorted(missing)))
     gates, rows = {}, [None] * len(ROWS)
@@ -393,6 +480,25 @@ def build_rows(chip, devices):
         if rows.count(None) == waiting:
             raise SystemExit("rows align to each other in a circle")
     return rows
+
+
+def transistor(chip, kind, w, l, ng):
+    """The PCell, the centre and top of each source and drain strip, the gate bar with its
+    contact, and the active's width and height."""
+    cell = chip.pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)})
+    strips = []
+    for box in chip.boxes(cell, "Metal1"):
+        if strips and box[0] <= strips[-1][2]:
+            strips[-1][3] = max(strips[-1][3], box[3])
+        else:
+            strips.append(list(box))
+    fingers = chip.boxes(cell, "GatPoly")
+    poly_end = min(f[1] for f in fingers)
+    contact = ((fingers[0][0] + fingers[-1][2]) / 2, poly_end - 0.15)
+    gate = ((fingers[0][0], poly_end - 0.3, fingers[-1][2], poly_end), contact)
+    active = chip.boxes(cell, "Activ")
+    return (cell, [((s[0] + s[2]) / 2, s[3]) for s in strips], gate,
+            max(a[2] for a in active), max(a[3] for a in active))
 
 
 def build_row(chip, devices, uses, gates, index, tokens):
@@ -420,22 +526,10 @@ def build_row(chip, devices, uses, gates, index, tokens):
             device_kind, w, l, ng, drain, gate_net, source = devices[name]
             if token.startswith("dummy:"):
                 drain = gate_net = source = RAIL[device_kind]
-            cell = chip.pcell(device_kind, {"w": um(w / uses[name]), "l": um(l), "ng": str(ng)})
-            strips = []
-            for box in chip.boxes(cell, "Metal1"):
-                if strips and box[0] <= strips[-1][2]:
-                    strips[-1][3] = max(strips[-1][3], box[3])
-                else:
-                    strips.append(list(box))
-            pins = [((s[0] + s[2]) / 2, s[3] - 0.1, drain if i % 2 else source, "sd")
-                    for i, s in enumerate(strips)]
-            fingers = chip.boxes(cell, "GatPoly")
-            poly_end = min(f[1] for f in fingers)
-            contact = ((fingers[0][0] + fingers[-1][2]) / 2, poly_end - 0.15)
-            pins.append((*contact, gate_net, "gate"))
-            gate = ((fingers[0][0], poly_end - 0.3, fingers[-1][2], poly_end), contact)
-            active = chip.boxes(cell, "Activ")
-            width, height = max(a[2] for a in active), max(a[3] for a in active)
+            cell, strips, gate, width, height = transistor(chip, device_kind, w / uses[name], l, ng)
+            pins = [(x, top - 0.1, drain if i % 2 else source, "sd")
+                    for i, (x, top) in enumerate(strips)]
+            pins.append((*gate[1], gate_net, "gate"))
 
         # left edge: after the previous part, at a fixed x, or under the part it aligns to
         x = 0.0
@@ -474,6 +568,19 @@ def channel_name(index):
     return ROWS[index][0] if index < len(ROWS) else "top"
 
 
+def channel_index(name):
+    return len(ROWS) if name == "top" else [row[0] for row in ROWS].index(name)
+
+
+def lane_nets(lane):
+    """Nets of one track with their widths."""
+    nets = []
+    for token in lane.split():
+        net, _, width = token.partition(":")
+        nets.append((net, float(width) if width else WIDTH.get(net, WIRE)))
+    return nets
+
+
 def channel_pins(rows):
     """Pins by channel: x, height above the gate line of their row, net and row."""
     channels = {}
@@ -495,16 +602,19 @@ def lane_layout(rows, channels):
     for index in range(len(ROWS) + 1):
         name = channel_name(index)
         order = TRACKS.get(name, [])
-        listed = {net for lane in order for net in lane.split()}
+        listed = {net for lane in order for net, _ in lane_nets(lane)}
         unlisted = {pin[2] for pin in channels.get(index, [])} - listed
         if unlisted:
             raise SystemExit(f"channel {name}: no lane for {' '.join(sorted(unlisted))}")
         previous = None
         for lane in order:
-            lane_width = max(WIDTH.get(net, WIRE) for net in lane.split())
+            nets = lane_nets(lane)
+            lane_width = max(width for _, width in nets)
             if previous is not None:
                 y += WIDE_SPACE if max(previous, lane_width) > 0.39 else LANE_SPACE
-            for net in lane.split():
+            for net, _ in nets:
+                if index in lanes.get(net, {}):
+                    raise SystemExit(f"channel {name}: two lanes for {net}")
                 lanes.setdefault(net, {})[index] = (snap(y + lane_width / 2), lane_width)
             y += lane_width
             previous = lane_width
@@ -562,20 +672,246 @@ def rail_port(net):
     return net in ("vss", "vdd", "vddh", "pad")
 
 
-def draw_capacitor(chip, devices):
-    """The gate-fall delay cmim, with both plates brought down to Metal3 on their verticals."""
-    _, w, l, _, top_net, _, bottom_net = devices[CAPACITOR]
-    top = (snap(CAP_AT[0]), snap(CAP_AT[1]))
-    x, y = top[0] - 1.15 - w, top[1] - l / 2
-    chip.place(chip.pcell("cmim", {"w": um(w), "l": um(l)}), x, y)
-    chip.via("Metal3", "TopMetal1", *top)
-    chip.box("TopMetal1", x + w - 0.5, top[1] - 0.82, top[0], top[1] + 0.82)
-    bottom = (VERTICALS[bottom_net][0], top[1])
-    chip.via("Metal3", "Metal5", *bottom)
-    chip.box("Metal5", bottom[0] - 0.3, bottom[1] - 0.3, x, bottom[1] + 0.3)
-    for point in (top, bottom):
-        chip.box("Metal4", point[0] - 0.145, point[1] - 0.3, point[0] + 0.145, point[1] + 0.3)
-    return [(top_net, *top), (bottom_net, *bottom)]
+# VERTICALS
+def vertical_spans(lanes, terminals):
+    """Every Metal3 vertical as net, x, width, bottom and top. Shields span their victim's
+    vertical, stretched to the nearest lane of their own supply when they cross none."""
+    for net, x, _ in terminals:
+        if x not in VERTICALS.get(net, []):
+            raise SystemExit(f"terminal of {net} at x {x} is on no vertical")
+    found = []
+    for net, xs in VERTICALS.items():
+        for x in xs:
+            ends = [(y, landing(w) / 2 + 0.05) for y, w in lanes.get(net, {}).values()]
+            ends += [(ty, 0.15) for tnet, tx, ty in terminals if (tnet, tx) == (net, x)]
+            if not ends:
+                raise SystemExit(f"{net}: vertical at {x} meets no lane")
+            low, high = min(y - m for y, m in ends), max(y + m for y, m in ends)
+            found.append((net, x, TRUNK.get(net, WIRE), snap(low), snap(high)))
+    shields = {}
+    for victim, supplies in SHIELDS.items():
+        _, x, _, low, high = next(v for v in found if v[0] == victim)
+        for side, supply in zip((-1, 1), supplies):
+            key = (supply, snap(x + side * SHIELD_PITCH))
+            span = shields.get(key, (low, high))
+            shields[key] = (min(span[0], low), max(span[1], high))
+    for (net, x), (low, high) in sorted(shields.items()):
+        ys = [y for y, _ in lanes[net].values()]
+        if not any(low <= y <= high for y in ys):
+            nearest = min(ys, key=lambda y: min(abs(y - low), abs(y - high)))
+            if min(abs(nearest - low), abs(nearest - high)) > 6:
+                raise SystemExit(f"{net} shield at {x}: no lane of its own within 6 um")
+            low, high = min(low, nearest - 0.15), max(high, nearest + 0.15)
+        found.append((net, x, WIRE, snap(low), snap(high)))
+    return found
+
+
+def check_verticals(verticals):
+    """Metal3 verticals of different nets must keep the spacing rule wherever their spans
+    overlap, with room for the Via2 landings on a minimum vertical."""
+    for index, (net1, x1, w1, low1, high1) in enumerate(verticals):
+        for net2, x2, w2, low2, high2 in verticals[index + 1:]:
+            if net1 == net2:
+                continue
+            half1, half2 = max(w1, VIA_LANDING) / 2, max(w2, VIA_LANDING) / 2
+            space = M3_WIDE_SPACE if max(w1, w2) > 0.39 else M3_SPACE
+            across = abs(x1 - x2) - half1 - half2
+            along = max(low1, low2) - min(high1, high2)
+            if across < space - 1e-6 and along < space - 1e-6:
+                raise SystemExit(
+                    f"Metal3 verticals {net1} at x {x1:g} and {net2} at x {x2:g} are "
+                    f"{max(across, along):.3f} um apart (at least {space} um) "
+                    f"over y {max(low1, low2):.2f} to {min(high1, high2):.2f}")
+
+
+# CAPACITORS
+def draw_capacitors(chip, devices, lanes):
+    """Each cmim with both plates brought down to Metal3 on their verticals."""
+    terminals = []
+    for name, (landing_x, landing_y) in CAPACITORS.items():
+        _, w, l, _, top_net, _, bottom_net = devices[name]
+        if landing_y is None:
+            landing_y = sum(y for y, _ in lanes[top_net].values()) / len(lanes[top_net])
+        top = (snap(landing_x), snap(landing_y))
+        x, y = top[0] - 1.15 - w, top[1] - l / 2
+        chip.place(chip.pcell("cmim", {"w": um(w), "l": um(l)}), x, y)
+        chip.via("Metal3", "TopMetal1", *top)
+        chip.box("TopMetal1", x + w - 0.5, top[1] - 0.82, top[0], top[1] + 0.82)
+        bottom = (VERTICALS[bottom_net][0], top[1])
+        chip.via("Metal3", "Metal5", *bottom)
+        chip.box("Metal5", bottom[0] - 0.3, bottom[1] - 0.3, x, bottom[1] + 0.3)
+        for point in (top, bottom):
+            chip.box("Metal4", point[0] - 0.145, point[1] - 0.3, point[0] + 0.145, point[1] + 0.3)
+        terminals += [(top_net, *top), (bottom_net, *bottom)]
+    return terminals
+
+
+# PAD DEVICES
+def grow(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def via_row(chip, bottom, top, x0, y0, x1, y1):
+    """As many vias as fit along the longer side of a box, centred in it."""
+    length = max(x1 - x0, y1 - y0)
+    count = max(1, int((length - 0.2 + 0.22) / 0.41))
+    across = 2 if min(x1 - x0, y1 - y0) >= 0.84 else 1
+    columns, rows = (count, across) if x1 - x0 >= y1 - y0 else (across, count)
+    chip.via(bottom, top, (x0 + x1) / 2, (y0 + y1) / 2, columns=columns, rows=rows)
+
+
+def ring(chip, tap, inner, top_layer, skip):
+    """A tap ring of four abutting PCells whose inner edge is the box inner, with Metal1 and
+    Metal2 over all four sides and via stacks up to top_layer along each side. skip holds
+    boxes (x0, y0, x1, y1) that a stack must stay clear of, such as Metal3 crossings."""
+    outer = grow(inner, RING)
+    sides = ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3]))
+
+    # The PCells' end contacts would come closer than Cnt.b where two of them abut, so the
+    # left and right sides stop short and a drawn active (and implant) closes the corners.
+    for n, (x0, y0, x1, y1) in enumerate(sides):
+        if n > 1:
+            y0, y1 = y0 + 0.1, y1 - 0.1
+        chip.place(chip.pcell(tap, {"w": um(snap(x1 - x0)), "l": um(snap(y1 - y0))}), x0, y0)
+    chip.frame("Activ", outer, inner)
+    if tap == "ptap1":
+        chip.frame("pSD", grow(outer, 0.03), grow(inner, -0.03))
+    for layer in ("Metal1", "Metal2"):
+        chip.frame(layer, grow(outer, -0.08), grow(inner, -0.08))
+    for x0, y0, x1, y1 in sides:
+        horizontal = x1 - x0 > y1 - y0
+        if horizontal:
+            via_row(chip, "Metal1", "Metal2", x0 + 0.3, y0 + 0.08, x1 - 0.3, y1 - 0.08)
+        else:
+            via_row(chip, "Metal1", "Metal2", x0 + 0.08, y0 + 0.4, x1 - 0.08, y1 - 0.4)
+        middle = ((x0 + x1) / 2, (y0 + y1) / 2)
+        length = (x1 - x0) if horizontal else (y1 - y0)
+        count = max(1, int((length - 1.0) / STRAP_STEP) + 1)
+        step = (length - 1.0) / max(1, count - 1)
+        for n in range(count):
+            along = (x0 if horizontal else y0) + 0.5 + n * step
+            x, y = (along, middle[1]) if horizontal else (middle[0], along)
+            stack = (x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+            if any(stack[0] < s[2] and s[0] < stack[2] and stack[1] < s[3] and s[1] < stack[3]
+                   for s in skip):
+                continue
+            chip.via("Metal2", top_layer, snap(x), snap(y), columns=2, rows=2)
+    chip.frame(top_layer, grow(outer, -0.08), grow(inner, -0.08))
+    return outer
+
+
+def pad_device(chip, devices, name, x, y):
+    """One pad device at x, y with its gate bar and contact; returns its strips by net and
+    its gate contact."""
+    kind, w, l, ng, drain, gate_net, source = devices[name]
+    cell, strips, gate, width, height = transistor(chip, kind, w, l, ng)
+    chip.place(cell, x, y)
+    bar, contact = gate
+    chip.box("GatPoly", x + bar[0], y + bar[1], x + bar[2], y + bar[3])
+    chip.via("GatPoly", "Metal1", x + contact[0], y + contact[1])
+    chip.via("Metal1", "Metal3", x + contact[0], y + contact[1])
+    chip.box("Metal1", x + contact[0] - 0.25, y + contact[1] - 0.12,
+             x + contact[0] + 0.25, y + contact[1] + 0.12)
+    chip.box("Metal2", x + contact[0] - 0.25, y + contact[1] - 0.15,
+             x + contact[0] + 0.25, y + contact[1] + 0.15)
+    nets = [(x + sx, drain if i % 2 else source) for i, (sx, _) in enumerate(strips)]
+    return nets, (gate_net, snap(x + contact[0]), snap(y + contact[1])), (width, height)
+
+
+def draw_pad_devices(chip, devices, floor):
+    """The quench PMOS in its own well inside an n+ ring and a p+ ring, and the reset NMOS
+    and keeper inside a p+ ring and an n-well ring, above floor. The rings sit between the
+    vss trunk on the left and the vddh trunk on the right. vss is strapped on Metal4 and
+    vddh on Metal5, so every ring reaches its supply on all four sides."""
+    quench, reset, keeper = PAD_DEVICES
+    vss_x, vddh_x = VERTICALS["vss"][0], VERTICALS["vddh"][0]
+    left, bottom, right, top = RING_INSIDE
+    wells = 2 * TGO_WELL
+    _, _, _, q_width, q_height = transistor(chip, *devices[quench][:4])
+    _, _, _, r_width, r_height = transistor(chip, *devices[reset][:4])
+    _, _, _, k_width, k_height = transistor(chip, *devices[keeper][:4])
+
+    # PLACES
+    y = snap(floor + 2 * TGO_WELL + bottom + 2 * RING + wells)
+    quench_x = snap(vss_x - RING / 2 + RING + wells + RING + left)
+    keeper_gap = 0.7
+    inner_width = r_width + keeper_gap + k_width
+    reset_x = snap(vddh_x + RING / 2 - RING - wells - RING - right - inner_width)
+    n_inner = (quench_x - left, y - bottom, quench_x + q_width + right, y + q_height + top)
+    n_outer = grow(n_inner, RING)
+    well = grow(n_outer, TGO_WELL)
+    p_inner = grow(well, TGO_WELL)
+    r_inner = (reset_x - left, y - bottom, reset_x + inner_width + right, y + r_height + top)
+    r_outer = grow(r_inner, RING)
+    ring_well = grow(r_outer, TGO_WELL)
+    t_inner = grow(ring_well, TGO_WELL)
+    t_outer = grow(t_inner, RING)
+    if t_outer[0] - TGO_WELL - (p_inner[2] + RING) < TGO_WELL - 1e-6:
+        raise SystemExit("pad devices: the two rings overlap; move the vddh trunk right")
+
+    # DEVICES
+    q_strips, q_gate, _ = pad_device(chip, devices, quench, quench_x, y)
+    r_strips, r_gate, _ = pad_device(chip, devices, reset, reset_x, y)
+    k_strips, k_gate, _ = pad_device(chip, devices, keeper, reset_x + r_width + keeper_gap, y)
+    for strips, height, supply in ((q_strips, q_height, "Metal5"), (r_strips, r_height, "Metal4")):
+        rows = max(1, int((height - 0.4 + 0.22) / 0.41))
+        for x, net in strips:
+            chip.via("Metal1", "Metal3" if net == "pad" else supply, x, y + height / 2, rows=rows)
+    source_x, drain_x = k_strips[0][0], k_strips[1][0]
+    chip.box("Metal1", r_strips[-1][0] - 0.105, y, source_x + 0.08, y + k_height + 0.1)
+    chip.box("Metal1", drain_x - 0.08, y, drain_x + 0.08, y + k_height + 0.5)
+    chip.via("Metal1", "Metal3", drain_x, y + k_height + 0.4)
+    chip.box("Metal2", drain_x - 0.145, y + k_height + 0.15, drain_x + 0.145, y + k_height + 0.65)
+
+    # PAD BAR
+    fingers = [x for x, net in q_strips + r_strips if net == "pad"] + [drain_x]
+    spine = snap(max(p_inner[3], t_inner[3]) + RING + 0.6)
+    for x in fingers:
+        chip.box("Metal3", x - DRAIN_FINGER / 2, y + 0.1, x + DRAIN_FINGER / 2, spine + 0.1)
+    pad_x = VERTICALS["pad"][0]
+    chip.box("Metal3", pad_x - TRUNK["pad"] / 2, spine, max(fingers) + DRAIN_FINGER / 2,
+             spine + PAD_SPINE)
+    chip.label("Metal3", "pad", pad_x, spine + PAD_SPINE / 2)
+
+    # RINGS
+    gates = [q_gate, r_gate, k_gate]
+    skip = [(x - 0.4, -1e9, x + 0.4, y) for _, x, _ in gates]
+    skip += [(x - DRAIN_FINGER / 2 - 0.25, y, x + DRAIN_FINGER / 2 + 0.25, 1e9) for x in fingers]
+    bridge = (y + 1.0, y + 3.0)  # Metal4 from the inner vss plate out to the quench p+ ring
+    n_ring = ring(chip, "ntap1", n_inner, "Metal5", skip)
+    chip.box("NWell", *well)
+    p_ring = ring(chip, "ptap1", p_inner, "Metal4", skip)
+    r_ring = ring(chip, "ptap1", r_inner, "Metal4", skip)
+    chip.frame("NWell", grow(t_outer, TGO_WELL), ring_well)
+    t_ring = ring(chip, "ntap1", t_inner, "Metal5",
+                  skip + [(t_outer[0] - 1, bridge[0] - 0.6, t_inner[0] + 1, bridge[1] + 0.6)])
+    chip.box("ThickGateOx", *grow((p_ring[0], p_ring[1], t_ring[2], t_ring[3]), 0.3))
+
+    # SUPPLY PLATES
+    chip.box("Metal5", *n_ring)
+    chip.box("Metal5", n_ring[2], y, t_ring[0] + RING, y + q_height)
+    chip.box("Metal4", *r_ring)
+    chip.box("Metal4", p_ring[2] - RING, bridge[0], r_ring[0], bridge[1])
+
+    return [(net, x, gate_y) for net, x, gate_y in gates] + [
+        ("pad", pad_x, snap(spine + PAD_SPINE / 2)),
+        ("vss", vss_x, snap(p_ring[3] - RING / 2)),
+        ("vddh", vddh_x, snap(t_ring[3] - RING / 2))]
+
+
+# HV RING
+def strap_side(chip, x, bottom, top, runs):
+    """Via stacks from a ring side's Metal1 up to its Metal3 strap, clear of Metal2 lanes."""
+    y = bottom + 0.6
+    while y < top - 0.6:
+        clear = all(abs(y - ly) > lw / 2 + 0.55 for (left, right, ly, lw) in runs.values()
+                    if left < x + 0.5 and right > x - 0.5)
+        if clear:
+            chip.via("Metal1", "Metal3", snap(x), snap(y), columns=2, rows=2)
+            y += 1.2
+        else:
+            y += 0.1
 
 
 def main(path):
@@ -618,8 +954,8 @@ def main(path):
                     groups.append([x])
             for group in groups:
                 chip.via("Metal1", "Metal2", group[0], lane_y, rows=vias(lane_width))
-                chip.box("Metal1", group[0] - PAD[0] / 2, lane_y - PAD[1] / 2,
-                         group[-1] + PAD[0] / 2, lane_y + PAD[1] / 2)
+                chip.box("Metal1", group[0] - PAD[0] / 2, lane_y - landing(lane_width) / 2,
+                         group[-1] + PAD[0] / 2, lane_y + landing(lane_width) / 2)
 
     # WELLS, IMPLANT AND THICK OXIDE
     # Every well reaches 1.3 um past its devices, so the nBuLay that the deck derives
@@ -652,9 +988,11 @@ def main(path):
 
     # GUARD RING
     # The guard row between the comparator and the HV rows closes into a ring of ptap
-    # around them, its four sides abutting.
+    # around them, its four sides abutting. Its bottom side is the guard row.
     guard = spans[[row[1] for row in ROWS].index("guard")][0]
     left, right = oxide[0] - 0.3 - 0.78, oxide[1] + 0.3
+    if abs(left + 0.39 - VERTICALS["vss"][0]) > 0.01:
+        raise SystemExit(f"the vss trunk must lie over the guard ring's left side at {left + 0.39}")
     roof = max(y + w / 2 for places in lanes.values() for y, w in places.values()) + 0.3
     sides = ((left, guard, right + 0.78 - left, 0.78),
              (left, guard + 0.78, 0.78, roof - guard),
@@ -665,51 +1003,73 @@ def main(path):
     chip.frame("Metal1", (left + 0.14, guard + 0.14, right + 0.64, roof + 0.64),
                (left + 0.64, guard + 0.64, right + 0.14, roof + 0.14))
 
+    # PAD DEVICES
+    terminals = draw_pad_devices(chip, devices, roof + 0.78)
+    for net, x, _ in terminals:
+        VERTICALS.setdefault(net, [x])
+    terminals += draw_capacitors(chip, devices, lanes)
+    verticals = vertical_spans(lanes, terminals)
+    strap_x = right + 0.39
+    verticals.append(("vss", strap_x, 0.6, snap(guard + 0.39 - 0.3), snap(roof + 0.39 + 0.3)))
+    check_verticals(verticals)
+
     # METAL2 LANES AND PORTS
     runs = {}
-    for net, places in lanes.items():
-        verticals = VERTICALS.get(net, [])
-        if len(places) > 1 and not verticals:
-            raise SystemExit(f"{net}: lanes in several channels and no vertical")
+    shield_lanes = {}
+    for name, (supply, victims) in SHIELD_LANES.items():
+        shield_lanes[supply, channel_index(name)] = victims
+    for net, places in sorted(lanes.items(), key=lambda item: item[0] in ("vss", "vdd")):
         for channel, (y, lane_width) in places.items():
             if channel == "guard":
-                left, right = min(verticals + [0.0]) - 0.3, width
+                left_end, right_end = VERTICALS["vss"][0] - 0.5, strap_x + 0.3
             else:
                 xs = [pin[0] for pin in channels.get(channel, []) if pin[2] == net]
-                left, right = lane_span(xs + verticals)
+                xs += [x for vnet, x, _, low, high in verticals
+                       if vnet == net and low <= y <= high]
+                for victim in shield_lanes.get((net, channel), []):
+                    xs += list(runs[victim, channel][:2])
+                left_end, right_end = lane_span(xs)
                 if net in CHANNEL_PORTS and not rail_port(net) and channel == min(places):
-                    left = EDGE
+                    left_end = EDGE
                     chip.box("Metal2.pin", EDGE, y - lane_width / 2, EDGE + 0.4, y + lane_width / 2)
                     chip.label("Metal2", net, EDGE + 0.2, y)
-            runs[net, channel] = (left, right, y, lane_width)
-            chip.box("Metal2", left, y - lane_width / 2, right, y + lane_width / 2)
+            runs[net, channel] = (left_end, right_end, y, lane_width)
+            chip.box("Metal2", left_end, y - lane_width / 2, right_end, y + lane_width / 2)
+    overlaps = []
     for name, order in TRACKS.items():
-        channel = len(ROWS) if name == "top" else [row[0] for row in ROWS].index(name)
+        channel = channel_index(name)
         for lane in order:
-            ends = sorted(runs[net, channel][:2] + (net,) for net in lane.split())
-            for (_, right, first), (left, _, second) in zip(ends, ends[1:]):
-                if left - right < 0.25:
-                    raise SystemExit(f"channel {name}: {first} and {second} overlap on their lane")
+            ends = sorted(runs[net, channel][:2] + (net,) for net, _ in lane_nets(lane))
+            for (_, right_end, first), (left_end, _, second) in zip(ends, ends[1:]):
+                if left_end - right_end < 0.25:
+                    overlaps.append(f"channel {name}: {first} ({right_end:.2f}) and {second} "
+                                    f"({left_end:.2f}) overlap on their lane")
+    if overlaps:
+        raise SystemExit("\n".join(overlaps))
 
     # METAL3 VERTICALS AND RAIL PORTS
-    terminals = draw_capacitor(chip, devices)
-    for net, xs in VERTICALS.items():
-        wire = WIDTH.get(net, WIRE)
-        crossings = [run for key, run in runs.items() if key[0] == net]
-        for x in xs:
-            ys = [run[2] for run in crossings]
-            ys += [ty for tnet, tx, ty in terminals if (tnet, tx) == (net, x)]
-            low, high = snap(min(ys) - 0.15), snap(max(ys) + 0.15)
-            chip.box("Metal3", x - wire / 2, low, x + wire / 2, high)
-            for _, _, y, lane_width in crossings:
+    for net, x, wire, low, high in verticals:
+        chip.box("Metal3", x - wire / 2, low, x + wire / 2, high)
+        for left_end, right_end, y, lane_width in [run for key, run in runs.items()
+                                                   if key[0] == net]:
+            if low <= y <= high and left_end <= x <= right_end:
                 chip.via("Metal2", "Metal3", x, y, columns=vias(wire), rows=vias(lane_width))
-            if rail_port(net) and x == xs[0]:
-                pin = max(low, high - 0.4)
-                chip.box("Metal3.pin", x - wire / 2, pin, x + wire / 2, high)
-                chip.label("Metal3", net, x, (pin + high) / 2)
-    for net, x, _ in terminals:
-        if x not in VERTICALS.get(net, []):
-            raise SystemExit(f"capacitor terminal {net} at {x} is on no vertical")
+        if rail_port(net) and net != "pad" and x == VERTICALS[net][0]:
+            pin = max(low, high - 0.4)
+            chip.box("Metal3.pin", x - wire / 2, pin, x + wire / 2, high)
+            chip.label("Metal3", net, x, (pin + high) / 2)
+    _, pad_x, pad_y = next(t for t in terminals if t[0] == "pad")
+    chip.box("Metal3.pin", pad_x - TRUNK["pad"] / 2, pad_y - 0.2, pad_x + TRUNK["pad"] / 2, pad_y + 0.2)
+
+    # GUARD RING STRAPS
+    # The top side gets a Metal2 strap, and the left and right sides Metal3 straps (the
+    # vss trunk on the left), each with via stacks wherever no lane crosses.
+    chip.box("Metal2", left + 0.08, roof + 0.08, right + 0.7, roof + 0.7)
+    via_row(chip, "Metal1", "Metal2", left + 0.3, roof + 0.1, right + 0.48, roof + 0.68)
+    for x in (VERTICALS["vss"][0], strap_x):
+        chip.via("Metal2", "Metal3", x, roof + 0.39, columns=1, rows=1)
+        strap_side(chip, x, guard + 0.78, roof, runs)
+    chip.via("Metal2", "Metal3", strap_x, guard + 0.39)
 
     size = chip.top.dbbox()
     area = size.width() * size.height()
