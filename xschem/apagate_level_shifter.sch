@@ -44,7 +44,7 @@ N 320 -420 320 -310 {lab=vdd}
 N 320 -280 330 -280 {lab=vdd}
 N 330 -420 330 -280 {lab=vdd}
 N 320 -250 320 -220 {lab=in_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {slow fall, so M6 lets go of out only as M8 takes over} 420 -165 0 0 0.18 0.18 {}
 N 320 -220 320 -190 {lab=in_n}
 N 320 -130 320 100 {lab=vss}
@@ -127,7 +127,7 @@ N 1230 -60 1230 100 {lab=vss}
 N 1320 -140 1320 -90 {lab=out_n}
 C {lab_pin.sym} 1260 -60 0 0 {name=l6 lab=vddh}
 N 1260 -60 1280 -60 {lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M9 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1320 -30 1320 100 {lab=vss}
 N 1320 -60 1330 -60 {lab=vss}
 N 1330 -60 1330 100 {lab=vss}
@@ -140,4 +140,4 @@ N 1380 -30 1380 100 {lab=vss}
 N 1380 -60 1390 -60 {lab=vss}
 N 1390 -60 1390 100 {lab=vss}
 T {M10 and M11 hold the low side while its pull-down turns off.} 100 165 0 0 0.18 0.18 {}
-T {M9 is always on (about 5 uA): with vdd absent it sets out high and out_n low.} 100 190 0 0 0.18 0.18 {}
+T {M9 is always on (about 10 uA): with vdd absent it sets out high and out_n low, for a vddh ramp of 1 us or longer.} 100 190 0 0 0.18 0.18 {}

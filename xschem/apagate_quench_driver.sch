@@ -33,7 +33,7 @@ N 540 -750 540 -720 {lab=gate_q1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -660 0 0 {name=M17 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {trigger, on once the pad passes about 1.2 V} 640 -665 0 0 0.18 0.18 {}
 N 540 -660 550 -660 {lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -540 0 0 {name=M18 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -540 0 0 {name=M18 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {off while reset_n is low} 640 -545 0 0 0.18 0.18 {}
 N 540 -540 550 -540 {lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -420 0 0 {name=M19 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -94,13 +94,13 @@ N 1320 -720 1680 -720 {lab=gate_p}
 C {lab_wire.sym} 1560 -720 0 0 {name=l9 lab=gate_p}
 C {ipin.sym} 160 -20 0 0 {name=p2 lab=reset_n}
 T {RESET GATE DRIVE} 160 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -80 0 0 {name=M7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -80 0 0 {name=M7 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {light load on the level shifter} 420 -85 0 0 0.18 0.18 {}
 N 320 -80 330 -80 {lab=vddh}
 N 320 -200 320 -110 {lab=vddh}
 N 330 -200 330 -80 {lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 40 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {light load on the level shifter} 420 35 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 40 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {low threshold, so the reset device lets go early in reset_n's slow rise} 420 35 0 0 0.18 0.18 {}
 N 320 40 330 40 {lab=vss}
 N 320 70 320 140 {lab=vss}
 N 330 40 330 140 {lab=vss}
@@ -150,47 +150,30 @@ N 1060 40 1080 40 {lab=gate_r2}
 N 1120 -20 1680 -20 {lab=gate_n}
 C {lab_wire.sym} 1560 -20 0 0 {name=l12 lab=gate_n}
 T {TRIGGER ENABLE} 160 200 0 0 0.3 0.3 {}
-C {lab_pin.sym} 160 440 0 0 {name=l13 lab=reset_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 380 0 0 {name=M20 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {sets settle_n as soon as RST starts} 420 375 0 0 0.18 0.18 {}
+C {lab_pin.sym} 160 440 0 0 {name=l13 lab=gate_r1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 380 0 0 {name=M20 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak and long, so settled rises 8 to 10 ns after RST} 420 375 0 0 0.18 0.18 {}
 N 320 380 330 380 {lab=vddh}
 N 320 260 320 350 {lab=vddh}
 N 330 260 330 380 {lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=M21 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {weak and long, so settled rises 7 to 8 ns after RST} 420 495 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=M21 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {drops settled as RST starts} 420 495 0 0 0.18 0.18 {}
 N 320 500 330 500 {lab=vss}
 N 320 530 320 620 {lab=vss}
 N 330 500 330 620 {lab=vss}
-N 320 410 320 440 {lab=settle_n}
-N 320 440 320 470 {lab=settle_n}
-N 260 380 280 380 {lab=reset_n}
-N 260 380 260 440 {lab=reset_n}
-N 260 440 260 500 {lab=reset_n}
-N 260 500 280 500 {lab=reset_n}
-N 160 440 260 440 {lab=reset_n}
-N 320 440 560 440 {lab=settle_n}
-C {lab_wire.sym} 440 440 0 0 {name=l14 lab=settle_n}
+N 320 410 320 440 {lab=settled}
+N 320 440 320 470 {lab=settled}
+N 260 380 280 380 {lab=gate_r1}
+N 260 380 260 440 {lab=gate_r1}
+N 260 440 260 500 {lab=gate_r1}
+N 260 500 280 500 {lab=gate_r1}
+N 160 440 260 440 {lab=gate_r1}
+N 320 440 560 440 {lab=settled}
+C {lab_wire.sym} 440 440 0 0 {name=l14 lab=settled}
 C {sg13g2_pr/cap_cmim.sym} 560 500 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 T {about 24 fF} 590 495 0 0 0.18 0.18 {}
-N 560 440 560 470 {lab=settle_n}
+N 560 440 560 470 {lab=settled}
 N 560 530 560 620 {lab=vss}
-N 560 440 660 440 {lab=settle_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 380 0 0 {name=M22 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 720 380 730 380 {lab=vddh}
-N 720 260 720 350 {lab=vddh}
-N 730 260 730 380 {lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 500 0 0 {name=M23 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 720 500 730 500 {lab=vss}
-N 720 530 720 620 {lab=vss}
-N 730 500 730 620 {lab=vss}
-N 720 410 720 440 {lab=settled}
-N 720 440 720 470 {lab=settled}
-N 660 380 680 380 {lab=settle_n}
-N 660 380 660 440 {lab=settle_n}
-N 660 440 660 500 {lab=settle_n}
-N 660 500 680 500 {lab=settle_n}
-N 720 440 860 440 {lab=settled}
-C {lab_pin.sym} 860 440 2 0 {name=l15 lab=settled}
 T {OUTPUT DEVICES} 1680 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -720 0 0 {name=M13 l=0.4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {about 10 mA at tt, lifts the 1.5 pF diode node in 0.5 ns} 1820 -725 0 0 0.18 0.18 {}
@@ -231,7 +214,7 @@ N 930 -900 1320 -900 {lab=vddh}
 N 1320 -900 1330 -900 {lab=vddh}
 N 1330 -900 1720 -900 {lab=vddh}
 N 1720 -900 1730 -900 {lab=vddh}
-C {lab_pin.sym} 160 -300 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 160 -300 0 0 {name=l15 lab=vss}
 N 160 -300 320 -300 {lab=vss}
 N 320 -300 330 -300 {lab=vss}
 N 330 -300 540 -300 {lab=vss}
@@ -240,14 +223,14 @@ N 550 -300 920 -300 {lab=vss}
 N 920 -300 930 -300 {lab=vss}
 N 930 -300 1320 -300 {lab=vss}
 N 1320 -300 1330 -300 {lab=vss}
-C {lab_pin.sym} 160 -200 0 0 {name=l17 lab=vddh}
+C {lab_pin.sym} 160 -200 0 0 {name=l16 lab=vddh}
 N 160 -200 320 -200 {lab=vddh}
 N 320 -200 330 -200 {lab=vddh}
 N 330 -200 720 -200 {lab=vddh}
 N 720 -200 730 -200 {lab=vddh}
 N 730 -200 1120 -200 {lab=vddh}
 N 1120 -200 1130 -200 {lab=vddh}
-C {lab_pin.sym} 160 140 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 160 140 0 0 {name=l17 lab=vss}
 N 160 140 320 140 {lab=vss}
 N 320 140 330 140 {lab=vss}
 N 330 140 720 140 {lab=vss}
@@ -258,13 +241,9 @@ N 1130 140 1720 140 {lab=vss}
 N 1720 140 1730 140 {lab=vss}
 N 1730 140 2220 140 {lab=vss}
 N 2220 140 2230 140 {lab=vss}
-C {lab_pin.sym} 160 260 0 0 {name=l19 lab=vddh}
+C {lab_pin.sym} 160 260 0 0 {name=l18 lab=vddh}
 N 160 260 320 260 {lab=vddh}
 N 320 260 330 260 {lab=vddh}
-N 330 260 720 260 {lab=vddh}
-N 720 260 730 260 {lab=vddh}
 N 20 620 320 620 {lab=vss}
 N 320 620 330 620 {lab=vss}
 N 330 620 560 620 {lab=vss}
-N 560 620 720 620 {lab=vss}
-N 720 620 730 620 {lab=vss}
