@@ -10,7 +10,7 @@ MODEL_SOURCES := rtl/apagate_sequencer.sv model/apagate_pixel.sv model/apagate_l
 MODEL := build/model/apagate_pixel_bench.vvp
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl model layout cases test pixel offrow signoff clean
+.PHONY: all netlists rtl model layout cases test pixel offrow quench signoff clean
 
 all: netlists rtl model layout
 
@@ -62,6 +62,23 @@ pixel: all
 offrow: all
 	signoff sim signoff/apagate.toml level_shifter --corner slow_cold
 	signoff sim signoff/apagate.toml driver --corner slow_cold
+
+# The quench trigger's figures at three corners, with their goals reported and not gated. Each
+# run's signoff output goes to build/quench/CORNER.log, and the figures come from the deck's log.
+QUENCH_CORNERS := tt slow_cold fast_hot
+
+quench: all
+	@mkdir -p build/quench
+	@status=0; \
+	for corner in $(QUENCH_CORNERS); do \
+	  signoff sim signoff/apagate.toml cycle --corner $$corner --out build/signoff/quench_$$corner \
+	    > build/quench/$$corner.log 2>&1 || { echo "quench: the cycle bench failed at $$corner"; status=1; }; \
+	  cat build/quench/$$corner.log; \
+	done; \
+	tclsh bench/post/quench.tcl \
+	  $(foreach corner,$(QUENCH_CORNERS),$(corner)=build/signoff/quench_$(corner)/spec/cycle/$(corner)/run.log) \
+	  || status=1; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/apagate.toml

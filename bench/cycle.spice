@@ -1,4 +1,4 @@
-apagate quench and re-arm cycle of one photon on channel A, weak range, with the charge it draws
+apagate quench and re-arm cycle of one photon on channel A, weak range, with the trigger's trip voltage and the charge it draws
 .include fixture.spice
 
 * CONTROLS
@@ -17,7 +17,9 @@ vphoton_b photon_b 0 0
 .tran 0.1n 200n
 .control
 set num_threads=1
-save v(vdd) v(vddh) v(onset_a) v(apd_a) v(xpixel.xa.s) v(stop_a) v(rst_a) i(vddh) i(v.xapd_a.vcathode)
+* The driver's first stage is probed by its name in the extracted channel, so this deck needs the
+* drawn channel.
+save v(vdd) v(vddh) v(onset_a) v(apd_a) v(pad_a) v(xpixel.xa.s) v(xpixel.xa.xdriver_gate_q1) v(stop_a) v(rst_a) i(vddh) i(v.xapd_a.vcathode)
 run
 
 * LEVELS
@@ -33,6 +35,14 @@ meas tran quenched_at when v(apd_a)=$&quenched rise=1
 let avalanche_ns = (avalanche_end - onset_at) * 1e9
 let quench_ns = (quenched_at - onset_at) * 1e9
 print avalanche_ns quench_ns
+
+* TRIGGER
+* The pad voltage at which the trigger pulls the first stage through half of vddh
+let trip_level = high_supply / 2
+meas tran trip_at when v(xpixel.xa.xdriver_gate_q1)=$&trip_level fall=1 from=$&onset_at
+meas tran trip_v find v(pad_a) at=$&trip_at
+let trip_ns = (trip_at - onset_at) * 1e9
+print trip_ns
 
 * RE-ARM
 * The terminal is settled after its last exit from the 150 mV band, so the bond-wire ringing

@@ -116,17 +116,19 @@ module apagate_pixel_bench;
     // The rows between edges show the levels that the edge rows last wrote, so no row can show
     // a new level ahead of its edge. The row just before an edge repeats the diode levels of the
     // row before it, because a held avalanche moves the diode at the edge itself.
-    wire  [5:0] digital = {onset_a, stop_a, rst_channel_a, onset_b, stop_b, rst_channel_b};
-    logic [5:0] previous = 6'b0;
+    wire  [7:0] digital = {onset_a, stop_a, rst_channel_a, pixel.channel_a.raw,
+                           onset_b, stop_b, rst_channel_b, pixel.channel_b.raw};
+    logic [7:0] previous = 8'b0;
     real        last_a = 0.0, last_b = 0.0;
 
-    task automatic write_row(input logic [5:0] d, input bit hold_diodes);
+    task automatic write_row(input logic [7:0] d, input bit hold_diodes);
         if (!hold_diodes) begin
             last_a = pixel.channel_a.diode_at($realtime);
             last_b = pixel.channel_b.diode_at($realtime);
         end
-        $fdisplay(dump, "%.6e %0d %.4f %.4f %.6f %0d %.4f %.4f %.6f", $realtime * 1.0e-9,
-                  d[5], d[4] * vdd, d[3] * vdd, last_a, d[2], d[1] * vdd, d[0] * vdd, last_b);
+        $fdisplay(dump, "%.6e %0d %.4f %.4f %.6f %.4f %0d %.4f %.4f %.6f %.4f", $realtime * 1.0e-9,
+                  d[7], d[6] * vdd, d[5] * vdd, last_a, d[4] * vdd,
+                  d[3], d[2] * vdd, d[1] * vdd, last_b, d[0] * vdd);
     endtask
 
     always @(digital)
@@ -162,7 +164,7 @@ module apagate_pixel_bench;
             dump = $fopen(path, "w");
             if (dump == 0)
                 $fatal(1, "model bench: cannot write %s", path);
-            $fdisplay(dump, "time onset_a stop_a rst_a apd_a onset_b stop_b rst_b apd_b");
+            $fdisplay(dump, "time onset_a stop_a rst_a apd_a raw_a onset_b stop_b rst_b apd_b raw_b");
         end
 
         if ($value$plusargs("photons=%s", path)) begin

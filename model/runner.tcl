@@ -365,7 +365,7 @@ proc runner::write_parameters {values path corner} {
 # An onset still not re-armed when the record ends keeps the time to the end, a lower bound,
 # and is marked, so that a channel that fails to recover still gives a figure.
 proc runner::dead_times {path vdd} {
-    set table [events::read $path [events::column_names {a b} {onset stop rst apd}]]
+    set table [events::read $path [events::column_names {a b} {onset rst apd raw}]]
     set result {}
     foreach channel {a b} {
         foreach record [events::rearm $table $channel $vdd end] {
@@ -515,7 +515,7 @@ proc runner::main {} {
     simulate [dict keys $decks]
 
     # Parameters
-    set wanted {time clk onset_a stop_a rst_a apd_a gate_a late_a onset_b stop_b rst_b apd_b gate_b}
+    set wanted {time clk onset_a stop_a rst_a apd_a raw_a gate_a late_a onset_b stop_b rst_b apd_b raw_b gate_b}
     set values [parameters [events::read parameters_weak.dat $wanted] \
                            [events::read parameters_strong.dat $wanted] $vdd]
     write_parameters $values apagate_pixel.params $corner

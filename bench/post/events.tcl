@@ -264,11 +264,14 @@ proc events::holdoff {table channel vdd} {
     return $result
 }
 
-# Gives {onset_ns dead_ns rearm_ns} for every onset. A terminal that leaves
-# the band again within the settle time, before the next onset, is not yet
-# re-armed. An onset never re-armed before the file ends is an error. With
-# unfinished = "end" each record gets a fourth field, 1 for an onset taken as
-# re-armed at the last sample, whose dead time is then a lower bound, else 0.
+# Gives {onset_ns dead_ns rearm_ns} for every onset. Re-armed means the APD
+# terminal within the band and the comparator output (raw) low, both held for
+# the settle time or until the next onset. RST may still be high then, since a
+# photon during RST is detected when RST falls. STOP is not used, because RST
+# alone holds it low. An onset never re-armed before the file ends is an
+# error. With unfinished = "end" each record gets a fourth field, 1 for an
+# onset taken as re-armed at the last sample, whose dead time is then a lower
+# bound, else 0.
 proc events::rearm {table channel vdd {unfinished error}} {
     if {$unfinished ni {error end}} {
         error "unfinished must be error or end, not $unfinished"
@@ -283,8 +286,8 @@ proc events::rearm {table channel vdd {unfinished error}} {
     set band [intersect \
         [intervals $times $apd $armed_band low] \
         [intervals $times $apd [expr {-$armed_band}] high]]
-    set stop_low [intervals $times [column $table stop_$channel] [expr {$vdd / 2.0}] low]
-    set armed [intersect $band $stop_low]
+    set raw_low [intervals $times [column $table raw_$channel] [expr {$vdd / 2.0}] low]
+    set armed [intersect $band $raw_low]
 
     set result {}
     foreach onset $onsets {
@@ -308,8 +311,7 @@ proc events::rearm {table channel vdd {unfinished error}} {
             if {$next ne "" && $next < $hold_until} {
                 set hold_until $next
             }
-            set band_end [lindex [inside $candidate $band] 1]
-            if {$band_end >= $hold_until} {
+            if {$end >= $hold_until} {
                 set rearmed $candidate
                 break
             }
@@ -341,7 +343,7 @@ proc events::rearm {table channel vdd {unfinished error}} {
 # field 1 is the dead time and field 2 the re-arm time.
 proc events::rearm_figures {name field} {
     lassign [settings $::argv] path vdd channels
-    set table [read $path [column_names $channels {onset stop rst apd}]]
+    set table [read $path [column_names $channels {onset rst apd raw}]]
 
     set figures {}
     set values {}
@@ -357,6 +359,42 @@ proc events::rearm_figures {name field} {
     }
     lappend figures ${name}_max_ns [figure [tcl::mathfunc::max {*}$values]]
     return $figures
+}
+
+# Gives {reset_fall_ns onset_ns delay_ns} for every onset that no RST edge
+# follows, each of which must land after an RST has fallen and draw STOP
+# within the STOP window.
+proc events::after_reset {table channel vdd} {
+    variable onset_level
+    variable stop_window
+    set level [expr {$vdd / 2.0}]
+    set times [column $table time]
+    set onsets [crossings $times [column $table onset_$channel] $onset_level rising]
+    set stops [crossings $times [column $table stop_$channel] $level rising]
+    set rises [crossings $times [column $table rst_$channel] $level rising]
+    set falls [crossings $times [column $table rst_$channel] $level falling]
+
+    set result {}
+    foreach onset $onsets {
+        if {[first_after $onset $rises] ne ""} {
+            continue
+        }
+        set fall {}
+        foreach edge $falls {
+            if {$edge < $onset} {
+                set fall $edge
+            }
+        }
+        if {$fall eq "" || ([llength $rises] && [lindex $rises end] > $fall)} {
+            error "channel $channel: onset at [format %.3f [ns $onset]] ns has no RST edge after it and comes after no RST fall"
+        }
+        set stop [first_after $onset $stops]
+        if {$stop eq "" || $stop > $onset + $stop_window} {
+            error "channel $channel: onset at [format %.3f [ns $onset]] ns after RST falls draws no STOP within [format %.1f [ns $stop_window]] ns"
+        }
+        lappend result [list [ns $fall] [ns $onset] [ns [expr {$stop - $onset}]]]
+    }
+    return $result
 }
 
 # POST SCRIPT SUPPORT

@@ -7,9 +7,11 @@ vphoton photon 0 0
 .tran 0.5n 270n
 .control
 set num_threads=1
-save v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(onset_b) v(stop_b) v(rst_b) v(apd_b)
+save v(onset_a) v(stop_a) v(rst_a) v(apd_a) v(xpixel.xa.raw) v(onset_b) v(stop_b) v(rst_b) v(apd_b) v(xpixel.xb.raw)
 run
+let raw_a = v(xpixel.xa.raw)
+let raw_b = v(xpixel.xb.raw)
 set wr_singlescale
 set wr_vecnames
-wrdata record_strong_early.dat onset_a stop_a rst_a apd_a onset_b stop_b rst_b apd_b
+wrdata record_strong_early.dat onset_a stop_a rst_a apd_a raw_a onset_b stop_b rst_b apd_b raw_b
 .endc

@@ -125,16 +125,35 @@ proc near {actual expected {tolerance 1e-3}} {
     }
 }
 
-# Channel a with one onset, its STOP, an RST and the APD terminal
-proc channel_a {onset stop stop_fall reset {reset_fall {}}} {
+# Channel a with one onset, its STOP, an RST, the APD terminal and the comparator output, which
+# falls with STOP unless told otherwise
+proc channel_a {onset stop stop_fall reset {reset_fall {}} {raw_fall {}}} {
     if {$reset_fall eq ""} {
         set reset_fall [expr {$reset + 10}]
+    }
+    if {$raw_fall eq ""} {
+        set raw_fall $stop_fall
     }
     dict create \
         onset_a [pulses 1 [list [list $onset]]] \
         stop_a [pulses $::vdd [list [list $stop $stop_fall]]] \
         rst_a [pulses $::vdd [list [list $reset $reset_fall]]] \
-        apd_a [terminal [list [list $onset [expr {$reset + 0.5}]]]]
+        apd_a [terminal [list [list $onset [expr {$reset + 0.5}]]]] \
+        raw_a [pulses $::vdd [list [list $stop $raw_fall]]]
+}
+
+# One channel as the rearm bench drives it: a photon, a 10 ns RST from reset, and a second photon
+# offset after RST falls whose STOP follows delay later. STOP falls 0.2 ns into RST and raw 1 ns
+# in, so the terminal, in the band 3.375 ns after RST rises, sets the re-arm.
+proc rearm_channel {channel onset reset offset delay} {
+    set after [expr {$reset + 10 + $offset}]
+    set stop [expr {$after + $delay}]
+    dict create \
+        onset_$channel [pulses 1 [list [list $onset [expr {$onset + 1}]] [list $after]]] \
+        stop_$channel [pulses $::vdd [list [list [expr {$onset + 2}] [expr {$reset + 0.2}]] [list $stop]]] \
+        rst_$channel [pulses $::vdd [list [list $reset [expr {$reset + 10}]]]] \
+        apd_$channel [terminal [list [list $onset [expr {$reset + 0.5}]]]] \
+        raw_$channel [pulses $::vdd [list [list [expr {$onset + 2}] [expr {$reset + 1}]] [list [expr {$stop - 0.1}]]]]
 }
 
 # READING
@@ -156,9 +175,14 @@ test "reader: columns by name from real ngspice wrdata output" {
     near [events::ns [events::signal $table rst_a 0.6 rising]] 82.01 1e-6
     equal [figures holdoff $directory {-channels a}] \
         {holdoff_ns 70.0000 holdoff_min_ns 70.0000 holdoff_max_ns 70.0000}
-    equal [figures rearm $directory {-channels a}] {rearm_ns 3.3650 rearm_max_ns 3.3650}
-    equal [figures deadtime $directory {-channels a}] {dead_ns 75.3650 dead_max_ns 75.3650}
+    equal [figures deadtime $directory {-channels a}] {dead_ns 75.9000 dead_max_ns 75.9000}
     equal [figures pixel $directory {-channels a}] {missed 0 extra 0 onsets 1 during_rst 0}
+
+    # The same run with a second photon 0.51 ns after RST falls, as the rearm bench has it
+    file mkdir $directory/rearm
+    file copy -force $directory/rearm.dat $directory/rearm/events.dat
+    equal [figures rearm $directory/rearm {-channels a}] [concat {rearm_ns 3.9000 rearm_max_ns 3.9000} \
+        {after_rst_onset_ns 0.5100 after_rst_stop_ns 2.0900 after_rst_stop_max_ns 2.0900}]
 }
 
 test "reader: a missing file fails" {
@@ -348,15 +372,28 @@ test "holdoff: minimum and maximum over both channels, in both orders" {
 
 # RE-ARM AND DEAD TIME
 
-test "rearm: APD settled within 0.15 V and STOP low" {
-    # APD falls 3.6 V to 0 V from 20.5 to 23.5 ns, so it enters the band at 23.375 ns
+test "rearm: APD settled within 0.15 V and raw low, with RST still high" {
+    # APD falls 3.6 V to 0 V from 20.5 to 23.5 ns, so it enters the band at 23.375 ns, while
+    # RST stays high until 30 ns
     set table [events::read [case_file rearm_known [channel_a 10 12 21 20]]]
     near [join [events::rearm $table a $vdd]] {10.0 13.375 3.375} 1e-6
 }
 
-test "rearm: STOP falling late sets the re-armed time" {
-    set table [events::read [case_file rearm_stop_late [channel_a 10 12 24.5 20]]]
+test "rearm: raw falling late sets the re-armed time, and STOP does not" {
+    # STOP falls with RST at 20.2 ns in both cases
+    set table [events::read [case_file rearm_raw_late [channel_a 10 12 20.2 20 {} 24.5]]]
     near [join [events::rearm $table a $vdd]] {10.0 14.5 4.5} 1e-6
+    set columns [channel_a 10 12 24.5 20 {} 21]
+    set table [events::read [case_file rearm_stop_late $columns]]
+    near [join [events::rearm $table a $vdd]] {10.0 13.375 3.375} 1e-6
+}
+
+test "rearm: raw rising again within the settle time restarts it" {
+    # raw is high again from 25.0 to 25.2 ns, inside the 5 ns after the band entry at 23.375 ns
+    set columns [channel_a 10 12 21 20]
+    dict set columns raw_a [pulses $vdd {{12 21} {25 25.2}}]
+    set table [events::read [case_file rearm_raw_glitch $columns]]
+    near [join [events::rearm $table a $vdd]] {10.0 15.2 5.2} 1e-6
 }
 
 test "rearm: an undershoot below -0.15 V restarts the settling" {
@@ -382,6 +419,7 @@ test "rearm: an avalanche during the re-arm ends the first dead time" {
     set columns [channel_a 10 12 21 20 25]
     dict set columns onset_a [pulses 1 {{10 11} {22 23}}]
     dict set columns stop_a [pulses $vdd {{12 21} {26 41}}]
+    dict set columns raw_a [pulses $vdd {{12 21} {26 41}}]
     dict set columns rst_a [pulses $vdd {{20 25} {40 45}}]
     dict set columns apd_a {0 0 10 0 11 3.6 20.5 3.6 22 1.8 23 3.6 40.5 3.6 43.5 0 400 0}
     set table [events::read [case_file rearm_during_reset $columns]]
@@ -435,12 +473,13 @@ test "rearm: an unfinished onset can be kept to the end of the file" {
     fails {events::rearm $table a $vdd later} "unfinished must be*"
 }
 
-test "deadtime and rearm: worst over channels and edges, in both orders" {
-    # Re-arm time is the RST to APD delay 0.5 + 2.875 ns plus the extra delay
-    foreach {label a b worst_dead worst_rearm} {
-        a_worse_first {{10 20 1.0} {110 120 0.0}} {{15 25 0.5}} 14.375 4.375
-        a_worse_last  {{10 20 0.0} {110 120 1.0}} {{15 25 0.5}} 14.375 4.375
-        b_worse       {{10 20 0.0} {110 120 0.5}} {{15 27 1.0}} 16.375 4.375
+test "deadtime: worst over channels and edges, in both orders" {
+    # Dead time is the onset to RST time plus the RST to APD delay 0.5 + 2.875 ns plus the
+    # extra delay
+    foreach {label a b worst_dead} {
+        a_worse_first {{10 20 1.0} {110 120 0.0}} {{15 25 0.5}} 14.375
+        a_worse_last  {{10 20 0.0} {110 120 1.0}} {{15 25 0.5}} 14.375
+        b_worse       {{10 20 0.0} {110 120 0.5}} {{15 27 1.0}} 16.375
     } {
         set columns [dict create]
         foreach channel {a b} onsets [list $a $b] {
@@ -457,18 +496,74 @@ test "deadtime and rearm: worst over channels and edges, in both orders" {
             }
             dict set columns onset_$channel [pulses 1 $onset_pulses]
             dict set columns stop_$channel [pulses $vdd $stop_pulses]
+            dict set columns raw_$channel [pulses $vdd $stop_pulses]
             dict set columns rst_$channel [pulses $vdd $reset_pulses]
             dict set columns apd_$channel [terminal $steps]
         }
         set directory [file dirname [case_file dead_$label $columns]]
         set dead [figures deadtime $directory]
-        set rearm [figures rearm $directory]
         equal [llength [values $dead dead_ns]] 3
         equal [values $dead dead_max_ns] [format %.4f $worst_dead]
-        equal [values $rearm rearm_max_ns] [format %.4f $worst_rearm]
     }
     equal [values $dead dead_ns] {13.3750 13.8750 16.3750}
-    equal [values $rearm rearm_ns] {3.3750 3.8750 4.3750}
+}
+
+# REARM BENCH
+
+test "rearm bench: re-arm time and the STOP delay of the photon after RST" {
+    set directory [file dirname [case_file rearm_bench [rearm_channel a 10 20 0.5 2.1]]]
+    equal [figures rearm $directory {-channels a}] [concat {rearm_ns 3.3750 rearm_max_ns 3.3750} \
+        {after_rst_onset_ns 0.5000 after_rst_stop_ns 2.1000 after_rst_stop_max_ns 2.1000}]
+}
+
+test "rearm bench: worst over both channels, in both orders" {
+    foreach {label a_delay b_delay} {a_slower 2.6 2.1 b_slower 2.1 2.6} {
+        set columns [dict merge [rearm_channel a 10 20 0.5 $a_delay] [rearm_channel b 50 60 0.7 $b_delay]]
+        set result [figures rearm [file dirname [case_file rearm_bench_$label $columns]]]
+        equal [values $result after_rst_stop_ns] [list [format %.4f $a_delay] [format %.4f $b_delay]]
+        equal [values $result after_rst_stop_max_ns] 2.6000
+        equal [values $result after_rst_onset_ns] {0.5000 0.7000}
+        equal [values $result rearm_ns] {3.3750 3.3750}
+    }
+}
+
+test "rearm bench: a channel with no photon after its RST fails" {
+    set columns [dict merge [rearm_channel a 10 20 0.5 2.1] [channel_a 10 12 21 20]]
+    set directory [file dirname [case_file rearm_bench_no_after $columns]]
+    lassign [run_post rearm $directory {-channels a}] code output
+    if {!$code || ![string match "*channel a: no photon after its last RST*" $output]} {
+        error "exit $code, $output"
+    }
+}
+
+test "rearm bench: a photon after RST with no STOP within 5 ns fails" {
+    set directory [file dirname [case_file rearm_bench_late [rearm_channel a 10 20 0.5 5.1]]]
+    lassign [run_post rearm $directory {-channels a}] code output
+    if {!$code || ![string match "*onset at 30.500 ns after RST falls draws no STOP within 5*" $output]} {
+        error "exit $code, $output"
+    }
+}
+
+# raw stays high through RST, so STOP rises as soon as RST falls, before the photon
+test "rearm bench: a comparator that never recovers fails" {
+    set columns [rearm_channel a 10 20 0.5 2.1]
+    dict set columns raw_a [pulses $vdd {{12 40}}]
+    dict set columns stop_a [pulses $vdd {{12 20.2} {30.1 40}}]
+    set directory [file dirname [case_file rearm_bench_stuck $columns]]
+    lassign [run_post rearm $directory {-channels a}] code output
+    if {!$code || ![string match "*onset at 10.000 ns not re-armed before the next onset at 30.500 ns*" $output]} {
+        error "exit $code, $output"
+    }
+}
+
+test "rearm bench: a photon during RST with no RST after it fails" {
+    set columns [rearm_channel a 10 20 0.5 2.1]
+    dict set columns onset_a [pulses 1 {{10 11} {25}}]
+    set directory [file dirname [case_file rearm_bench_during $columns]]
+    lassign [run_post rearm $directory {-channels a}] code output
+    if {!$code || ![string match "*onset at 25.000 ns has no RST edge after it and comes after no RST fall*" $output]} {
+        error "exit $code, $output"
+    }
 }
 
 # POST SCRIPTS
@@ -490,6 +585,15 @@ test "post scripts fail on a missing file, column or setting" {
             error "$script.tcl with channel b absent: exit $code, $output"
         }
     }
+    set columns [channel_a 10 12 82 81]
+    dict unset columns raw_a
+    set directory_no_raw [file dirname [case_file post_no_raw $columns]]
+    foreach script {deadtime rearm} {
+        lassign [run_post $script $directory_no_raw {-channels a}] code output
+        if {!$code || ![string match "*no column raw_a*" $output]} {
+            error "$script.tcl with no raw column: exit $code, $output"
+        }
+    }
     lassign [run_post pixel $directory {-channels a} 3.3] code output
     if {!$code || ![string match "*SIGNOFF_VDD = 3.3*" $output]} {
         error "pixel.tcl at vdd 3.3: exit $code, $output"
@@ -502,7 +606,8 @@ test "post scripts fail on a missing file, column or setting" {
 
 test "post scripts fail when there is nothing to measure" {
     set columns [dict create \
-        onset_a [pulses 1 {}] stop_a [pulses $vdd {}] rst_a [pulses $vdd {}] apd_a {0 0 400 0}]
+        onset_a [pulses 1 {}] stop_a [pulses $vdd {}] rst_a [pulses $vdd {}] apd_a {0 0 400 0} \
+        raw_a [pulses $vdd {}]]
     set directory [file dirname [case_file post_dark $columns]]
     foreach script {pixel holdoff deadtime rearm} {
         lassign [run_post $script $directory {-channels a}] code output

@@ -52,7 +52,7 @@ proc near {value expected tolerance what} {
 # MODEL KNOWN ANSWERS
 # Weak range, A with B armed: STOP at onset plus stop_armed_ns. STOP sampled on the rising edge
 # at 90.05 ns, RST on the falling edge 6.5 cycles later at 155.07 ns, at the channel 0.45 ns after,
-# re-armed 2.6 ns later: 75.8 ns from the onset at 82.32 ns.
+# raw low 0.15 ns and re-armed 2.6 ns later: 75.8 ns from the onset at 82.32 ns.
 test "model gives the weak-range STOP and dead time from its parameters" {
     set parameters [parameter_file known.params $model_values]
     write_text [file join $model_build one.photons] "82.3 a\n"
@@ -61,6 +61,9 @@ test "model gives the weak-range STOP and dead time from its parameters" {
     set table [events::read $dump]
     near [expr {[lindex [events::signal $table stop_a 0.6 rising] 0] * 1e9}] 84.32 0.001 "STOP on A"
     near [expr {[lindex [events::signal $table rst_a 0.6 rising] end] * 1e9}] 155.52 0.001 "hold-off RST on A"
+    near [expr {[lindex [events::signal $table raw_a 0.6 rising] 0] * 1e9}] 84.32 0.001 "raw rising on A"
+    near [expr {[lindex [events::signal $table raw_a 0.6 falling] 0] * 1e9}] 155.67 0.001 "raw falling on A"
+    equal [events::signal $table raw_b 0.6 rising] {}
     lassign [lindex [runner::dead_times $dump 1.2] 0] onset channel dead
     near $onset 82.32 0.001 "onset"
     near $dead 75.8 0.001 "weak dead time"

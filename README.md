@@ -72,6 +72,10 @@ The tests (netlists, sequencer and measurement code, ending in a line `N passed,
 
     make test
 
+The quench trigger at tt, slow_cold and fast_hot, from the cycle bench on the extracted channel: onset to D within 150 mV of vddh, the avalanche's end, the charge from the cathode and the pad voltage at which the trigger trips. Each corner's figures are printed with their goals, which gate nothing, and the target fails only when a run fails or a figure is missing. CI runs it after the benches without a row:
+
+    make quench
+
 The drawn channel, written to build/layout/apagate_channel.gds by one KLayout script (`make layout`, run with $PYTHON_EXE), and its picture in doc/apagate_channel_layout.png, made from that GDS by `$PYTHON_EXE layout/render.py`.
 
 The corner crossings, outside CI (about 11 minutes on 8 cores), with their table in build/crossings/table.md and the notes in doc/corners.md:
