@@ -55,35 +55,33 @@ apagate_quench_logic   XM20   nmos    0.9   0.13  1  s2       rst_n    vss
 apagate_quench_logic   XM17   pmos    2     0.13  1  stop     sn       vdd
 apagate_quench_logic   XM18   nmos    1     0.13  1  stop     sn       vss
 apagate_level_shifter  XM1    pmos    3     0.13  1  in_n     in       vdd
-apagate_level_shifter  XM2    nmos    0.15  0.4   1  in_n     in       vss
+apagate_level_shifter  XM2    nmos    0.15  0.25  1  in_n     in       vss
 apagate_level_shifter  XM3    pmos    3     0.13  1  in_d     in_n     vdd
 apagate_level_shifter  XM4    nmos    1.5   0.13  1  in_d     in_n     vss
 apagate_level_shifter  XM5    nmosHV  20    0.45  4  out_n    in_d     vss
 apagate_level_shifter  XM6    nmosHV  20    0.45  4  out      in_n     vss
 apagate_level_shifter  XM7    pmosHV  0.3   0.4   1  out_n    out      vddh
 apagate_level_shifter  XM8    pmosHV  0.3   0.4   1  out      out_n    vddh
-apagate_level_shifter  XM9    nmosHV  0.3   20    1  out_n    vddh     vss
+apagate_level_shifter  XM9    nmosHV  0.3   10    1  out_n    vddh     vss
 apagate_level_shifter  XM10   nmosHV  1     0.45  1  out      out_n    vss
 apagate_level_shifter  XM11   nmosHV  1     0.45  1  out_n    out      vss
 apagate_quench_driver  XM1    pmosHV  0.3   2     1  gate_q1  quench   vddh
 apagate_quench_driver  XM2    nmosHV  0.5   0.45  1  gate_q1  quench   vss
 apagate_quench_driver  XM16   pmosHV  1     0.4   1  gate_q1  reset_n  vddh
 apagate_quench_driver  XM17   nmosHV  6     0.45  2  gate_q1  pad      trigger_1
-apagate_quench_driver  XM18   nmosHV  6     0.45  2  trigger_1 reset_n trigger_2
+apagate_quench_driver  XM18   nmosHV  4     0.45  2  trigger_1 reset_n trigger_2
 apagate_quench_driver  XM19   nmosHV  6     0.45  2  trigger_2 settled  vss
 apagate_quench_driver  XM3    pmosHV  8     0.4   2  gate_q2  gate_q1  vddh
 apagate_quench_driver  XM4    nmosHV  2     0.45  1  gate_q2  gate_q1  vss
 apagate_quench_driver  XM5    pmosHV  8     0.4   2  gate_p   gate_q2  vddh
 apagate_quench_driver  XM6    nmosHV  12    0.45  3  gate_p   gate_q2  vss
-apagate_quench_driver  XM7    pmosHV  1     0.4   1  gate_r1  reset_n  vddh
-apagate_quench_driver  XM8    nmosHV  0.5   0.45  1  gate_r1  reset_n  vss
+apagate_quench_driver  XM7    pmosHV  0.5   0.4   1  gate_r1  reset_n  vddh
+apagate_quench_driver  XM8    nmosHV  1     0.45  1  gate_r1  reset_n  vss
 apagate_quench_driver  XM9    pmosHV  2     0.4   1  gate_r2  gate_r1  vddh
 apagate_quench_driver  XM10   nmosHV  1     0.45  1  gate_r2  gate_r1  vss
-apagate_quench_driver  XM20   pmosHV  0.5   0.4   1  settle_n reset_n  vddh
-apagate_quench_driver  XM21   nmosHV  0.3   10    1  settle_n reset_n  vss
-apagate_quench_driver  XC1    cmim    4     4     1  settle_n -        vss
-apagate_quench_driver  XM22   pmosHV  0.5   0.4   1  settled  settle_n vddh
-apagate_quench_driver  XM23   nmosHV  0.5   0.45  1  settled  settle_n vss
+apagate_quench_driver  XM20   pmosHV  0.3   4     1  settled  gate_r1  vddh
+apagate_quench_driver  XM21   nmosHV  0.5   0.45  1  settled  gate_r1  vss
+apagate_quench_driver  XC1    cmim    4     4     1  settled  -        vss
 apagate_quench_driver  XM11   pmosHV  3     0.4   1  gate_n   gate_r2  vddh
 apagate_quench_driver  XM12   nmosHV  4     0.45  2  gate_n   gate_r2  vss
 apagate_quench_driver  XM13   pmosHV  40    0.4   8  pad      gate_p   vddh
@@ -144,20 +142,19 @@ ROWS = [
     ("shift_n", "nmosHV flipped", """
         ptap xsense.XMIN xsense.XMCAS ptap xshift_reset.XM5 xshift_reset.XM6 ptap
         xshift_quench.XM5 xshift_quench.XM6 ptap"""),
-    ("keep_reset", "nmosHV", """
-        ptap xshift_reset.XM9 xshift_reset.XM11 xshift_reset.XM10 ptap"""),
-    ("keep_quench", "nmosHV flipped", """
+    ("keep", "nmosHV", """
         ptap xshift_quench.XM9 xshift_quench.XM11 xshift_quench.XM10 ptap"""),
     ("trigger", "nmosHV", """
-        ptap xdriver.XM17 xdriver.XM18 xdriver.XM19 xdriver.XM21 ptap"""),
+        ptap xdriver.XM17 xdriver.XM18 xdriver.XM19 xshift_reset.XM9 xshift_reset.XM11
+        xshift_reset.XM10 ptap"""),
     ("high_p", "pmosHV flipped", """
-        ntap xdriver.XM16 xdriver.XM1 xdriver.XM3 +0.15 xdriver.XM5 +0.54 xdriver.XM7 +0.1 xdriver.XM9
-        +0.5 xdriver.XM11 +0.5 xdriver.XM22 xdriver.XM20 xshift_reset.XM7 xshift_reset.XM8
-        xshift_quench.XM7 xshift_quench.XM8 ntap"""),
+        ntap xdriver.XM3 xdriver.XM16 xdriver.XM5 xdriver.XM1 xdriver.XM7 +0.05 xdriver.XM9
+        xdriver.XM20 xdriver.XM11 xshift_reset.XM7 xshift_reset.XM8 xshift_quench.XM7
+        xshift_quench.XM8 ntap"""),
     ("high_n", "nmosHV", """
-        ptap xdriver.XM2@xdriver.XM1 xdriver.XM4@xdriver.XM3 xdriver.XM6@xdriver.XM5
-        xdriver.XM8@xdriver.XM7 xdriver.XM10@xdriver.XM9 xdriver.XM12@xdriver.XM11
-        xdriver.XM23@xdriver.XM22 ptap"""),
+        ptap xdriver.XM4@xdriver.XM3 xdriver.XM6@xdriver.XM5 xdriver.XM2@xdriver.XM1
+        xdriver.XM8@xdriver.XM7 xdriver.XM10@xdriver.XM9 xdriver.XM21@xdriver.XM20
+        xdriver.XM12@xdriver.XM11 ptap"""),
 ]
 
 # TRACKS
@@ -222,34 +219,29 @@ TRACKS = {
         "quench_n",
         "vss:0.8",
     ],
-    "keep_reset": [
+    "keep": [
         "vcas shift_reset.in_d",
         "shift_reset.in_n",
         "shift_quench.in_d",
         "shift_quench.in_n",
-        "reset",
-        "reset_n",
+        "quench",
+        "quench_n",
         "vss",
         "vddh",
         "pad",
     ],
-    "keep_quench": [
+    "trigger": [
+        "quench_n",
+        "quench",
+        "vss:0.8",
+        "vddh",
         "reset",
         "reset_n",
-        "vss:0.8",
-        "quench_n",
-        "quench",
-    ],
-    "trigger": [
-        "vddh",
-        "quench",
-        "quench_n",
         "driver.settled",
-        "reset_n",
         "pad",
     ],
     "high_p": [
-        "driver.trigger_1 driver.settle_n",
+        "driver.trigger_1",
         "driver.trigger_2",
         "vss:0.8",
         "driver.gate_q1 driver.gate_r1 reset",
@@ -261,7 +253,7 @@ TRACKS = {
     "high_n": [
         "reset_n",
         "quench",
-        "driver.gate_q1 driver.gate_r1 driver.settle_n reset",
+        "driver.gate_q1 driver.gate_r1 reset",
         "driver.gate_q2 driver.gate_r2 quench_n",
     ],
     "top": [
@@ -295,7 +287,6 @@ VERTICALS = {
     "driver.settled": [16.9],
     "comparator.raw_n": [16.8],
     "logic.sn": [17.5],
-    "driver.settle_n": [17.5],
     "stop": [18.26],
     "q": [18.8],
     "rst_n": [19.3],
@@ -324,13 +315,13 @@ SHIELD_LANES = {
     "logic_p": ("vss", ["raw"]),
     "compare_n": ("vss", ["s", "comparator.o2", "comparator.raw_n"]),
     "sense_p": ("vdd", ["comparator.m", "comparator.o1", "comparator.o2", "raw"]),
-    "keep_reset": ("vss", ["pad", "vcas"]),
+    "keep": ("vss", ["pad", "vcas"]),
 }
 
 PAD_DEVICES = ("xdriver.XM13", "xdriver.XM14", "xdriver.XM15")
 CAPACITORS = {  # top-plate landing on the top plate's vertical; the plate grows to the left
     "xlogic.XC1": (6.0, 4.0),
-    "xdriver.XC1": (17.5, None),  # halfway between the settle_n lanes
+    "xdriver.XC1": (16.9, None),  # at the mean height of the settled lanes
 }
 EDGE = -3.0  # left edge, where the signal ports end
 
