@@ -107,25 +107,48 @@ plots: all
 # Run outside CI, three simulations at a time. Each run gets its own --out folder, because signoff
 # refuses a second run in a folder that is in use. A failed run still leaves its log and exit line,
 # and the deck's and post script's logs are copied beside it, since signoff shortens long summaries.
-CROSSING_BENCHES := stop rearm level_shifter shifter_floor driver gate_fall offset ladder startup
+# While the drawn channel lags its schematic, SIM_FLAGS=--schematic runs the channel's schematic.
+CROSSINGS_CONFIG ?= bench/crossings.toml
+CROSSING_JOBS ?= 3
+SIM_FLAGS ?=
+CROSSING_BENCHES := stop rearm level_shifter driver gate_fall offset ladder startup
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_fastpassives ff_hot_slowpassives tt_res_wcs tt_res_bcs
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
+LOCKED_CORNERS := tt slow_cold fast_hot
+STRESS_CORNERS := $(CROSSINGS) $(LOCKED_CORNERS)
+DIODE_BENCHES := stop cycle
+DIODE_CORNERS := $(foreach corner,$(LOCKED_CORNERS),$(corner) $(corner)_spread_500 $(corner)_spread_2k $(corner)_spread_3k)
+LATCH_CORNERS := tt tt_latch_50u tt_latch_200u
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log)) \
+                 $(STRESS_CORNERS:%=build/crossings/hv_stress.%.log) \
+                 $(foreach bench,$(DIODE_BENCHES),$(DIODE_CORNERS:%=build/crossings/$(bench).%.log)) \
+                 $(LATCH_CORNERS:%=build/crossings/cycle.%.log)
+COLLECT := tclsh bench/post/crossings.tcl
 
 .PHONY: crossings crossing_runs
 
+# The bench diode sweep reports its rows, since it looks for the range over which they hold
 crossings: netlists rtl
 	rm -rf build/crossings
-	$(MAKE) -j3 crossing_runs
-	tclsh bench/post/crossings.tcl build/crossings "$(CROSSING_BENCHES)" "$(CROSSINGS)" > build/crossings/table.md; \
-	status=$$?; cat build/crossings/table.md; exit $$status
+	$(MAKE) -j$(CROSSING_JOBS) crossing_runs
+	status=0; \
+	{ echo "## Crossings"; echo; \
+	  $(COLLECT) build/crossings "$(CROSSING_BENCHES)" "$(CROSSINGS)" || status=1; \
+	  echo; echo "## HV stress"; echo; \
+	  $(COLLECT) build/crossings hv_stress "$(STRESS_CORNERS)" || status=1; \
+	  echo; echo "## Bench diode, spreading resistance"; echo; \
+	  $(COLLECT) -rows report build/crossings "$(DIODE_BENCHES)" "$(DIODE_CORNERS)" || status=1; \
+	  echo; echo "## Bench diode, latching current"; echo; \
+	  $(COLLECT) -rows report build/crossings cycle "$(LATCH_CORNERS)" || status=1; \
+	} > build/crossings/table.md; \
+	cat build/crossings/table.md; exit $$status
 
-crossing_runs: $(CROSSING_LOGS)
+crossing_runs: $(sort $(CROSSING_LOGS))
 
-$(CROSSING_LOGS): build/crossings/%.log:
+$(sort $(CROSSING_LOGS)): build/crossings/%.log:
 	@mkdir -p build/crossings
 	rm -f build/crossings/$*.run.log build/crossings/$*.post.log
-	signoff sim bench/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  -j 1 --out build/signoff/crossings.sim.$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	signoff sim $(CROSSINGS_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  $(SIM_FLAGS) -j 1 --out build/signoff/crossings.sim.$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	for log in run post; do \
 	  run=build/signoff/crossings.sim.$*/spec/$(subst .,/,$*)/$$log.log; \
 	  if [ -f $$run ]; then cp $$run build/crossings/$*.$$log.log; fi; \

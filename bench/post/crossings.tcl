@@ -3,7 +3,8 @@ set figures {
     stop          {delay_ns tail_vds_mv}
     rearm         {rearm_ns}
     level_shifter {ls_rise_ns ls_fall_ns}
-    shifter_floor {quench_min_v}
+    hv_stress     {quench_min_v hv_vgs_v hv_vgd_v hv_vds_v pad_max_v pad_min_v}
+    cycle         {quench_ns avalanche_ns cathode_charge_pc rearm_ns}
     driver        {driver_quench_ns driver_rearm_ns}
     gate_fall     {gate_fall_ns rst_to_stop_ns gate_fall_margin_ns}
     offset        {offset_mv}
@@ -21,7 +22,8 @@ proc read_lines {path} {
 }
 
 # Returns a dict: status (exit code), failure (signoff's reason, or empty),
-# values (figure name to the values printed under it) and rows (row name to verdict).
+# values (figure name to the values printed under it), rows (row name to verdict) and
+# devices (HV device to its peak Vgs, Vgd and Vds, from bench/post/hv_stress.tcl).
 proc read_run {folder bench corner} {
     set path [file join $folder $bench.$corner.log]
     if {![file readable $path]} {
@@ -59,6 +61,7 @@ proc read_run {folder bench corner} {
 
     # The figures themselves come from the deck's and the post script's own logs
     set values [dict create]
+    set devices [dict create]
     if {$failure eq ""} {
         foreach log {run post} {
             set log_path [file join $folder $bench.$corner.$log.log]
@@ -72,11 +75,18 @@ proc read_run {folder bench corner} {
                 if {[regexp {^(\w+) = (\S+)$} $line -> name value]
                         && [string is double -strict $value]} {
                     dict lappend values $name $value
+                } elseif {[string match "stress *" $line]} {
+                    if {![regexp {^stress (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> device model gs gd ds]
+                            || ![string is double -strict $gs] || ![string is double -strict $gd]
+                            || ![string is double -strict $ds]} {
+                        error "$log_path: unreadable device line \"$line\""
+                    }
+                    dict set devices $device [list $model $gs $gd $ds]
                 }
             }
         }
     }
-    return [dict create status $status failure $failure values $values rows $rows]
+    return [dict create status $status failure $failure values $values rows $rows devices $devices]
 }
 
 # TABLES
@@ -85,8 +95,13 @@ proc table_line {cells} {
     return "| [join $cells { | }] |"
 }
 
-proc collect {folder benches corners} {
+# With rows "report", missed rows are tabulated but are no problem, as in a sweep that looks
+# for the range over which they hold.
+proc collect {folder benches corners {rows judge}} {
     global figures
+    if {$rows ni {judge report}} {
+        error "rows must be judge or report, not $rows"
+    }
     set runs [dict create]
     foreach bench $benches {
         if {![dict exists $figures $bench]} {
@@ -157,8 +172,44 @@ proc collect {folder benches corners} {
                 }
                 set verdict [dict get $by_corner $corner]
                 lappend cells $verdict
-                if {![string match met* $verdict]} {
+                if {$rows eq "judge" && ![string match met* $verdict]} {
                     lappend problems "row $row at $corner: $verdict"
+                }
+            }
+            lappend lines [table_line $cells]
+        }
+    }
+
+    # HV devices, peak |Vgs| / |Vgd| / |Vds| in volts
+    set names {}
+    foreach bench $benches {
+        foreach corner $corners {
+            foreach device [dict keys [dict get $runs $bench $corner devices]] {
+                if {$device ni $names} {
+                    lappend names $device
+                }
+            }
+        }
+    }
+    foreach bench $benches {
+        if {[llength $names] == 0} {
+            break
+        }
+        lappend lines "" [table_line [list "Device, sim $bench" Model {*}$corners]]
+        lappend lines [table_line [lrepeat [expr {[llength $corners] + 2}] ---]]
+        foreach device $names {
+            set cells [list $device {}]
+            foreach corner $corners {
+                set run [dict get $runs $bench $corner]
+                if {[dict get $run failure] ne ""} {
+                    lappend cells "run failed"
+                } elseif {[dict exists $run devices $device]} {
+                    lassign [dict get $run devices $device] model gs gd ds
+                    lset cells 1 $model
+                    lappend cells [format "%.2f / %.2f / %.2f" $gs $gd $ds]
+                } else {
+                    lappend cells "not printed"
+                    lappend problems "sim $bench at $corner printed no stress of $device"
                 }
             }
             lappend lines [table_line $cells]
@@ -176,15 +227,22 @@ proc collect {folder benches corners} {
 
 # MAIN
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh bench/post/crossings.tcl LOG_FOLDER BENCHES CORNERS"
-    exit 2
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set rows judge
+    if {[lindex $argv 0] eq "-rows"} {
+        set rows [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh bench/post/crossings.tcl ?-rows judge|report? LOG_FOLDER BENCHES CORNERS"
+        exit 2
+    }
+    lassign $argv folder benches corners
+    if {[catch {collect $folder $benches $corners $rows} result]} {
+        puts stderr "crossings.tcl: $result"
+        exit 1
+    }
+    lassign $result table problems
+    puts $table
+    exit [expr {$problems > 0}]
 }
-lassign $argv folder benches corners
-if {[catch {collect $folder $benches $corners} result]} {
-    puts stderr "crossings.tcl: $result"
-    exit 1
-}
-lassign $result table problems
-puts $table
-exit [expr {$problems > 0}]

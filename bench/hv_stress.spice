@@ -1,4 +1,4 @@
-apagate quench level shifter output floor in the channel, through a photon, a re-arm and a gate fall
+apagate HV device stress and quench level shifter floor, through a photon, a re-arm and a gate fall
 .include fixture.spice
 
 * CONTROLS
@@ -19,8 +19,14 @@ vphoton_b photon_b 0 0
 .tran 0.1n 100n
 .control
 set num_threads=1
-save v(onset_a) v(xpixel.xa.quench) v(xpixel.xb.quench)
+* Every node is kept, because bench/post/hv_stress.tcl finds the HV devices in the netlist
+* that signoff wrote and reads their terminals from hv_stress.raw.
+save all
 run
+set filetype=binary
+write hv_stress.raw
+
+* QUENCH SHIFTER FLOOR
 let onset_edge = -1
 let floor_a = 1e3
 let floor_b = 1e3
