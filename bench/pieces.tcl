@@ -8,7 +8,12 @@ namespace eval pieces {
 
     # Each long record is cut where the pixel is armed and idle. A piece starts from reset like
     # the whole deck and reaches its first cut time after its preroll, with every source shifted
-    # by whole sequencer periods, so each photon keeps its clock phase and gating window.
+    # by whole sequencer periods, so each photon keeps its clock phase and gating window. The
+    # preroll of pixel_weak is the 1 us that the whole deck leaves before its light and current
+    # average. pixel_modes lights its diodes from 200 ns, and its 400 ns leaves a piece that
+    # starts in the strong range two whole periods in that range before its cut. The strong
+    # range costs about three times the CPU of the weak range, and its lit stretch from 3.0 to
+    # 4.1 us has no quiet point, so the piece that holds it sets the bench's wall time.
     variable records {
         pixel_weak {
             deck bench/pixel_weak.spice
@@ -19,7 +24,7 @@ namespace eval pieces {
         pixel_modes {
             deck bench/pixel_modes.spice
             preroll 400
-            cuts {2800 4600 5400 6200}
+            cuts {2800 4600 6200}
             averages {}
         }
     }

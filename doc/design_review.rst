@@ -175,4 +175,4 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
      - low
      - No change. The layout keeps the shifter's drain diffusion away from the sense input, and
        the crossings print the minimum.
-     - shifter_floor bench at the crossings, doc/corners.md
+     - hv_stress bench at the crossings, doc/corners.md

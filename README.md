@@ -68,13 +68,15 @@ The main job, the whole pixel in the weak range at 1 Mcps at the typical corner,
 
     make pixel
 
+pixel_weak and pixel_modes cut their long records at quiet points and run the pieces side by side (bench/pieces.tcl), five and four simulations at once, each starting from reset with its photons shifted by whole sequencer periods. The missed and extra photons add up, and the currents are averaged over the same 1 to 21 us as the whole record. APAGATE_PIECE_JOBS sets a smaller number of simulations at once on a shared machine.
+
 The tests (netlists, sequencer and measurement code, ending in a line `N passed, N failed`):
 
     make test
 
 The drawn channel, written to build/layout/apagate_channel.gds by one KLayout script (`make layout`, run with $PYTHON_EXE), and its picture in doc/apagate_channel_layout.png, made from that GDS by `$PYTHON_EXE layout/render.py`.
 
-The corner crossings, outside CI (about 11 minutes on 8 cores), with their table in build/crossings/table.md and the notes in doc/corners.md:
+The corner crossings, the bench diode sweep and the HV stress runs, outside CI (83 runs, 36 minutes one at a time on a shared machine, three at a time by default), with their table in build/crossings/table.md and the notes in doc/corners.md:
 
     make crossings
 
