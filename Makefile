@@ -171,3 +171,11 @@ $(sort $(CROSSING_LOGS)): build/crossings/%.log:
 	  if [ -f $$run ]; then cp $$run build/crossings/$*.$$log.log; fi; \
 	done
 	mv $@.part $@
+
+# POWER-UP WITHOUT VDD
+# Run outside CI. vddh ramps over 1 ms with vdd at 0, at two hot corners with 30 mismatch
+# samples each; the rows are in bench/powerup.toml and the results in doc/corners.md.
+.PHONY: powerup
+
+powerup: netlists
+	signoff run bench/powerup.toml

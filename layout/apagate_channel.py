@@ -62,9 +62,9 @@ apagate_level_shifter  XM5    nmosHV  20    0.45  4  out_n    in_d     vss
 apagate_level_shifter  XM6    nmosHV  20    0.45  4  out      in_n     vss
 apagate_level_shifter  XM7    pmosHV  0.3   0.4   1  out_n    out      vddh
 apagate_level_shifter  XM8    pmosHV  0.3   0.4   1  out      out_n    vddh
-apagate_level_shifter  XM9    nmosHV  0.3   10    1  out_n    vddh     vss
-apagate_level_shifter  XM10   nmosHV  1     0.45  1  out      out_n    vss
-apagate_level_shifter  XM11   nmosHV  1     0.45  1  out_n    out      vss
+apagate_level_shifter  XM9    nmosHV  0.3   5     1  out_n    vddh     vss
+apagate_level_shifter  XM10   nmosHV  0.5   0.45  1  out      out_n    vss
+apagate_level_shifter  XM11   nmosHV  2     0.45  1  out_n    out      vss
 apagate_quench_driver  XM1    pmosHV  0.3   2     1  gate_q1  quench   vddh
 apagate_quench_driver  XM2    nmosHV  0.5   0.45  1  gate_q1  quench   vss
 apagate_quench_driver  XM16   pmosHV  1     0.4   1  gate_q1  reset_n  vddh

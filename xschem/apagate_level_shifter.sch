@@ -120,14 +120,14 @@ N 1220 -140 1320 -140 {lab=out_n}
 N 1220 -140 1220 -90 {lab=out_n}
 C {lab_pin.sym} 1160 -60 0 0 {name=l5 lab=out}
 N 1160 -60 1180 -60 {lab=out}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1220 -30 1220 100 {lab=vss}
 N 1220 -60 1230 -60 {lab=vss}
 N 1230 -60 1230 100 {lab=vss}
 N 1320 -140 1320 -90 {lab=out_n}
 C {lab_pin.sym} 1260 -60 0 0 {name=l6 lab=vddh}
 N 1260 -60 1280 -60 {lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M9 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1320 -30 1320 100 {lab=vss}
 N 1320 -60 1330 -60 {lab=vss}
 N 1330 -60 1330 100 {lab=vss}
@@ -135,9 +135,9 @@ N 1380 -110 1500 -110 {lab=out}
 N 1380 -110 1380 -90 {lab=out}
 C {lab_pin.sym} 1340 -60 0 0 {name=l7 lab=out_n}
 N 1340 -60 1360 -60 {lab=out_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -60 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -60 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1380 -30 1380 100 {lab=vss}
 N 1380 -60 1390 -60 {lab=vss}
 N 1390 -60 1390 100 {lab=vss}
-T {M10 and M11 hold the low side while its pull-down turns off.} 100 165 0 0 0.18 0.18 {}
-T {M9 is always on (about 10 uA): with vdd absent it sets out high and out_n low, for a vddh ramp of 1 us or longer.} 100 190 0 0 0.18 0.18 {}
+T {M10 and M11 hold the low side while its pull-down turns off. M11 is the wider, so a slow vddh ramp tips the latch to out high.} 100 165 0 0 0.18 0.18 {}
+T {M9 is always on (about 20 uA while out_n is high): with vdd absent it sets out high and out_n low, for any vddh ramp of 300 ns or longer.} 100 190 0 0 0.18 0.18 {}
