@@ -33,9 +33,10 @@ run
 meas tran high_supply find v(vddh) at=1100u
 
 * DECISION
-* Each shifter's split between its outputs as vddh passes 1 V, positive where the quench is on
+* Each shifter's split between its outputs as vddh passes 0.3 V, where a latch with nothing to
+* hold it would decide by leakage and mismatch. Positive where the quench is on
 * and the reset off.
-meas tran decided when v(vddh)=1 rise=1
+meas tran decided when v(vddh)=0.3 rise=1
 meas tran reset_split_a find v(xpixel.xa.reset_n) at=$&decided
 meas tran reset_low_a find v(xpixel.xa.reset) at=$&decided
 meas tran reset_split_b find v(xpixel.xb.reset_n) at=$&decided

@@ -125,9 +125,9 @@ N 1220 -30 1220 100 {lab=vss}
 N 1220 -60 1230 -60 {lab=vss}
 N 1230 -60 1230 100 {lab=vss}
 N 1320 -140 1320 -90 {lab=out_n}
-C {lab_pin.sym} 1260 -60 0 0 {name=l6 lab=vddh}
-N 1260 -60 1280 -60 {lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M9 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -60 0 0 {name=l6 lab=nopower}
+N 1260 -60 1280 -60 {lab=nopower}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -60 0 0 {name=M9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1320 -30 1320 100 {lab=vss}
 N 1320 -60 1330 -60 {lab=vss}
 N 1330 -60 1330 100 {lab=vss}
@@ -140,4 +140,26 @@ N 1380 -30 1380 100 {lab=vss}
 N 1380 -60 1390 -60 {lab=vss}
 N 1390 -60 1390 100 {lab=vss}
 T {M10 and M11 hold the low side while its pull-down turns off. M11 is the wider, so a slow vddh ramp tips the latch to out high.} 100 165 0 0 0.18 0.18 {}
-T {M9 is always on (about 20 uA while out_n is high): with vdd absent it sets out high and out_n low, for any vddh ramp of 300 ns or longer.} 100 190 0 0 0.18 0.18 {}
+T {While vdd is absent, nopower follows vddh and M9 sets out high and out_n low, whatever the vddh ramp and the mismatch.} 100 190 0 0 0.18 0.18 {}
+T {NO SUPPLY} 1900 -560 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2080 -500 0 0 {name=l8 lab=vddh}
+N 2080 -500 2080 -410 {lab=vddh}
+C {lab_pin.sym} 2000 -380 0 0 {name=l9 lab=vss}
+N 2000 -380 2040 -380 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 -380 0 0 {name=M12 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {always on and weak, about 3 uA while vdd is up} 2180 -385 0 0 0.18 0.18 {}
+N 2080 -380 2090 -380 {lab=vddh}
+C {lab_pin.sym} 2090 -380 2 0 {name=l10 lab=vddh}
+N 2080 -350 2080 -300 {lab=nopower}
+N 2080 -300 2080 -250 {lab=nopower}
+N 2080 -300 2200 -300 {lab=nopower}
+C {lab_pin.sym} 2200 -300 2 0 {name=l11 lab=nopower}
+C {lab_pin.sym} 2040 -220 0 0 {name=l12 lab=vdd}
+N 2040 -220 2060 -220 {lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 -220 0 0 {name=M13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pulls nopower down once vdd is up} 2180 -225 0 0 0.18 0.18 {}
+N 2080 -190 2080 100 {lab=vss}
+N 2080 -220 2090 -220 {lab=vss}
+N 2090 -220 2090 100 {lab=vss}
+C {lab_pin.sym} 2080 100 0 0 {name=l13 lab=vss}
+N 2090 100 2080 100 {lab=vss}
