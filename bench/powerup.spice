@@ -33,22 +33,30 @@ run
 meas tran high_supply find v(vddh) at=1100u
 
 * DECISION
-* Each shifter's split between its outputs as vddh passes 0.3 V, where a latch with nothing to
-* hold it would decide by leakage and mismatch. Positive where the quench is on
-* and the reset off.
-meas tran decided when v(vddh)=0.3 rise=1
-meas tran reset_split_a find v(xpixel.xa.reset_n) at=$&decided
-meas tran reset_low_a find v(xpixel.xa.reset) at=$&decided
-meas tran reset_split_b find v(xpixel.xb.reset_n) at=$&decided
-meas tran reset_low_b find v(xpixel.xb.reset) at=$&decided
-meas tran quench_split_a find v(xpixel.xa.quench) at=$&decided
-meas tran quench_low_a find v(xpixel.xa.quench_n) at=$&decided
-meas tran quench_split_b find v(xpixel.xb.quench) at=$&decided
-meas tran quench_low_b find v(xpixel.xb.quench_n) at=$&decided
-let split_a = min(reset_split_a - reset_low_a, quench_split_a - quench_low_a)
-let split_b = min(reset_split_b - reset_low_b, quench_split_b - quench_low_b)
-let split_mv = min(split_a, split_b) * 1000
-print split_mv
+* Each shifter's split between its outputs, positive where the quench is on and the reset off.
+* At 0.3 V a latch decides by leakage and mismatch and may go either way; by 1 V the no-supply
+* pull-down must have set it right.
+let pass = 0
+foreach level 0.3 1
+  let pass = pass + 1
+  meas tran decided when v(vddh)=$level rise=1
+  meas tran reset_high_a find v(xpixel.xa.reset_n) at=$&decided
+  meas tran reset_low_a find v(xpixel.xa.reset) at=$&decided
+  meas tran reset_high_b find v(xpixel.xb.reset_n) at=$&decided
+  meas tran reset_low_b find v(xpixel.xb.reset) at=$&decided
+  meas tran quench_high_a find v(xpixel.xa.quench) at=$&decided
+  meas tran quench_low_a find v(xpixel.xa.quench_n) at=$&decided
+  meas tran quench_high_b find v(xpixel.xb.quench) at=$&decided
+  meas tran quench_low_b find v(xpixel.xb.quench_n) at=$&decided
+  let split_a = min(reset_high_a - reset_low_a, quench_high_a - quench_low_a)
+  let split_b = min(reset_high_b - reset_low_b, quench_high_b - quench_low_b)
+  if pass = 1
+    let early_split_mv = min(split_a, split_b) * 1000
+  else
+    let split_mv = min(split_a, split_b) * 1000
+  end
+end
+print early_split_mv split_mv
 
 * HOLD
 * Both pads within 150 mV of vddh for the last 90 us, and the vddh current small throughout.

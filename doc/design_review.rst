@@ -2,7 +2,9 @@ Design review of the plan
 =========================
 
 The plan was reviewed before design work by reading it against the specification, with hand
-calculations and no simulation. A second reading later added two cases (R12 and R13). Each row
+calculations and no simulation. A second reading later added two cases (R12 and R13), and a
+tape-out reading of the signed-off pixel added R23 to R41. Rows R33 to R39 and R41 concern the
+self-timed strong-range re-arm and the model, and are not built yet. Each row
 gives the failing case, its severity, what we changed, and the run that now covers it. Figures
 quoted in the fixes are schematic results from ``signoff sim signoff/apagate.toml BENCH
 --corner CORNER`` unless stated otherwise.
@@ -173,6 +175,89 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
    * - R22
      - The quench level shifter's output dips to -0.36 V for about 0.3 ns at fast_hot.
      - low
-     - No change. The layout keeps the shifter's drain diffusion away from the sense input, and
-       the crossings print the minimum.
+     - Repaired with R26: the shifter's input pull-down is slow and cross-coupled holders keep
+       the low side, so the dip is -0.03 to -0.08 V.
      - hv_stress bench at the crossings, doc/corners.md
+   * - R23
+     - The active quench arrives after the avalanche has ended by itself: D reaches vddh 3.8
+       to 4.5 ns after onset and the cathode gives 4.1 to 4.4 pC, within 10% of a passive
+       quench, so a dead quench PMOS passes every row.
+     - high
+     - A trigger NMOS with its gate on the pad pulls gate_q1 low once the pad passes about
+       1.2 V, so the quench PMOS (now 40 um) turns on through two HV stages. The keeper of
+       gate_q1 is weak and the following stages were widened. Extracted, onset to D within
+       150 mV of vddh is 1.47 to 1.60 ns and the charge 2.37 to 2.66 pC over the three corners.
+     - quench_time and quench_charge rows (quench bench, every corner); make quench prints the
+       goals and the trip voltage; the trigger_enable_phase fault
+   * - R24
+     - The STOP row rests on the bench diode's 1 kohm spreading resistance, which the
+       specification does not give.
+     - medium
+     - The spreading resistance and the latching current are deck parameters. make crossings
+       runs the stop and cycle benches from 0.5 to 3 kohm at the three corners and the latching
+       current from 50 to 200 uA at tt; the datasheet states the range over which the rows hold.
+     - make crossings, doc/corners.md
+   * - R25
+     - The level shifters have no state without vdd, and a shifter that settles with the reset
+       on holds an avalanche through the reset device.
+     - medium
+     - Each shifter holds a no-supply detector (a weak always-on PMOS against an NMOS gated by
+       vdd) that gates a strong pull-down while vdd is absent, setting the quench on and the
+       reset off. A weak always-on pull-down alone lost to mismatch on a 1 ms ramp at fast_hot
+       (doc/design_notes.md).
+     - startup row (1 us vddh ramp with vdd at 0, pads and vddh current bounded); make powerup
+       (1 ms ramp, 30 mismatch samples at two hot corners)
+   * - R26
+     - The HV devices run above the kit's stated voltages, and the quench shifter dips below
+       ground.
+     - medium
+     - The dip is removed (R22). vddh of 3.6 V is the specification's, so every device that
+       blocks vddh sees it; the peaks are printed and the datasheet states them against the
+       kit's 3.3 V drain-source maximum.
+     - hv_stress bench in make crossings, doc/corners.md, datasheet
+   * - R27
+     - Re-armed held STOP low by construction, because STOP is masked by RST.
+     - low
+     - Re-armed is D within 150 mV of 0 V and the comparator's output low, held 5 ns. The
+       rearm bench places a photon 0.5 ns after each RST and prints its STOP delay.
+     - rearm and strong_dead_time rows
+   * - R28
+     - The pad devices had no I/O guarding.
+     - high
+     - The reset NMOS and the keeper sit in a p+ ring to vss inside an n-well ring to vddh; the
+       quench PMOS has its own well with an n+ ring inside a p+ ring; every ring is strapped
+       on all four sides.
+     - DRC and LVS of the drawn channel; layout picture
+   * - R29
+     - The pad ran beside the shared vcas (1.33 fF), which one 1 uA branch sets.
+     - medium
+     - vcas and the pad lie at opposite ends of their channel with supply lanes between
+       (0.08 fF extracted), and the bias block decouples vcas with a 10 um by 10 um MIM.
+     - stop row, with photons at the other channel's quench and re-arm
+   * - R30
+     - The comparator's high-impedance nodes ran beside RST-domain wires (raw to rst 4.63 fF).
+     - medium
+     - s, m, o1, o2 and raw run between supply shields, and rst, rst_n, q and the shifter
+       inputs moved away (raw to rst 0.18 fF extracted).
+     - stop, rearm and pixel_modes rows on the re-extracted channel
+   * - R31
+     - The layout script never checked its own verticals.
+     - medium
+     - The script checks every pair of Metal3 verticals of different nets whose spans overlap
+       and stops before any GDS is written when one is too close.
+     - make layout
+   * - R32
+     - Supplies and the reset current ran on minimum metal.
+     - medium
+     - vddh and vss are 1 um Metal3 trunks with via arrays, and the pad devices' sources and
+       drains leave through via columns to wide straps and a 1.6 um pad bar. Current density
+       was not checked, since the extraction is capacitance only.
+     - DRC of the drawn channel; layout picture
+   * - R40
+     - The trigger was first planned on the driver's input, which turns the quench off, and the
+       slow_cold goals could not be met.
+     - medium
+     - The trigger pulls gate_q1. Its enable is a series NMOS gated by reset_n and one gated by
+       settled, which falls as RST starts and rises 8 to 10 ns after it ends, so a photon in that
+       window is quenched through the comparator.
+     - rearm row; quench rows; the trigger_enable_phase fault

@@ -28,6 +28,13 @@ These notes record where the design left the plan and each design failure met on
 - **The model's weak record has 8 photons, not 20.** In the weak range STOP is sampled on rising edges only, so the sampling interval is the whole 10 ns cycle, and one photon that moves to the next edge changes a weak dead time by 10 ns of about 75 ns. With 8 photons, 1.25 ns apart in phase, that moves the mean by about 1.7%, within the 2% that the strong record's 20 phases give, while 20 photons 90 ns apart would take 1.9 us. The strong record runs as two decks of two windows each, so that the model bench of one corner takes about two minutes when cores are free, because the planted fault on a model figure reruns it at every corner with two cores each.
 - **The model has one re-arm time.** The re-arm with the other channel armed and with it quenched differed by 0.7 ps at tt (sim model tt, an earlier cut of the bench), so the model takes one figure, from the weak-range hold-off RST.
 
+- **The quench starts from the pad.** The driver's trigger XM17 has its gate on the pad and pulls gate_q1 low once the pad passes about 1.2 V (trip_v in make quench), so the quench PMOS turns on through two HV stages about 0.8 ns after the onset, without waiting for the comparator, the logic and the shifter. q holds the quench as before. XM1 became a weak keeper (0.3 um by 2 um) so that the trigger wins early, and XM16 lifts gate_q1 during RST, because the weak keeper alone would leave the quench PMOS on into the reset. The quench PMOS is 40 um, not 20 um. With 20 um the diode node took 2.0 ns from onset to 150 mV below vddh at tt, the last volt being the PMOS charging 1.5 pF against a falling Vds, and 40 um gives 1.52 ns (scratch runs of the schematic cycle bench).
+- **The trigger is enabled by two series devices.** XM18 has its gate on reset_n, so the trigger is off from the instant reset_n falls, and XM19 has its gate on settled, which falls as RST starts and rises 8 to 10 ns after RST ends (XM20, a 0.3 um by 4 um PMOS, into a 4 um by 4 um MIM), while the bond wire's ringing decays. A photon in that window, or under RST, is quenched through the comparator as before. A single enable from a delayed copy of reset_n would switch off one or two inverter delays after the reset command, when the keeper is already lifting gate_q1.
+- **The reset shifter takes rst_n.** Both shifters are one cell whose no-supply state is out high. Fed with rst_n, the reset shifter's out is reset_n, so that state is the reset off, while the quench shifter's out is the quench on. The logic's rst_n inverter was widened to 2 um and 1 um to drive the shifter.
+- **The shifters' state without vdd comes from a detector of their own, not from a weak always-on device.** Each shifter holds XM12, a weak always-on PMOS (0.3 um by 10 um), against XM13, an NMOS with its gate on vdd. While vdd is absent their node nopower follows vddh and turns on XM9 (1 um), which pulls out_n down, so the quench is on and the reset off whatever the latch decided at low vddh. With vdd up nopower sits at ground, XM9 is off and only XM12's few microamperes flow. The weak always-on pull-down that the plan names lost to mismatch on a slow ramp (see the failures below). The cross-coupled holders XM10 and XM11 are skewed (0.5 um and 2 um), which tips a latch left alone towards the same state.
+- **rshunt of 1 Tohm on every node.** The extracted channel's first operating point failed at slow_cold in most device orders, because nodes of the quench logic's stacks (q1, s1, s2) sit between two off devices with only leakage to hold them at -20 C. rshunt=1e12 in every configuration's options gives them a path. It moved the STOP delay at slow_cold by 13 ps (2.541 against 2.528 ns, the same extraction).
+- **The quench goals are rows of the project.** The quench bench probes only the pixel's ports and the bench diode, so that a planted layout fault, which loses the extracted names of inner nets, still gives figures. Its rows hold the trigger to the slow_cold goals (2.3 ns and 3.2 pC) at every corner, and make quench prints the cycle bench's figures against all four goals.
+
 ## Failures met
 
 - **Comparator tails at 0.4 uA.** An operating point of the bias block with one comparator showed the fault. The bias block brought the bench current in on a port called ibias and gave the tails a separate nbias port that nothing drove, so nbias floated at 0.29 V. Fix: the reference diode sits on nbias, and the pixel ties its ibias port to it.
@@ -52,3 +59,12 @@ These notes record where the design left the plan and each design failure met on
 - **A slow comparator stopped the model bench with no figure.** The planted fault reference_diode_width leaves the comparators on about 40% of their current. After the 5 ns in-window RST raw is still high, STOP rises again with no photon and the channel re-arms over and over. The first parameter decks took the re-arm time from the in-window RST, found no re-arm and stopped, and the comparison first required the same onsets in both runs. Fix: every parameter comes from a 10 ns RST or from no RST, and each run's mean is taken over its own onsets, with the onsets that do not match printed. In the next whole run the fault gave 30.2% at tt (19.33 ns against the model's 13.50 ns in the strong range) and 0.22% at slow_cold, and its run at fast_hot stopped again, because B was still not re-armed when the 270 ns deck of the first two windows ended. An onset that a record cuts short now keeps its dead time to the end of the record, a lower bound, and is counted in unfinished_strong_onsets. The fault then gives 79.3% at fast_hot (sim model fast_hot on the patched copy), and in the last whole run it gave 30.2%, 0.22% and 79.3% at tt, slow_cold and fast_hot and was caught.
 - **One strong photon changes its sampling edge in the model at tt and fast_hot.** The STOP delay recovers for about 10 ns after RST falls: photons 1 to 2.5 ns after RST give 2.075 to 2.083 ns on the transistors, photons 4 to 5 ns after give 2.09 to 2.10 ns, and the strong parameter photon, 16 ns after its RST, gives 2.13 ns (sim model tt). The photon on B at 203.0 ns raises STOP 19 ps before a falling edge on the transistors and 32 ps after it in the model, so its model dead time is 5 ns longer. That one photon is most of the 2.05% at tt and the 2.14% at fast_hot. Not changed. The mean over Poisson light sees mostly settled photons, and the model keeps one STOP delay for each state of the other channel.
 - **The model bench hung in a fresh clone.** The first whole run of the model bench was made below a folder with capitals in its name. ngspice lowers the case of the path in a d_cosim sim_args, so Icarus found no sequencer image, and the decks either ran with a sequencer of no ports or hung at their start until the bench's time limit. Fix: the decks name the sequencer through a link in the run folder (sequencer.vvp), and a unit test holds it.
+- **A weak always-on device could not set the shifters without vdd.** Each shifter first had a pull-down on out_n with its gate on vddh (scratch runs of one channel with vdd at 0 and a linear vddh ramp). At 0.3 um by 20 um it drew about 5 uA with vdd up, but its own gate capacitance coupled out_n up with vddh, and every corner settled with the reset on after a 100 ns ramp, some with both output devices on and 7 mA from vddh. 0.3 um by 10 um failed only at ff, 85 C; 0.3 um by 5 um passed every ramp from 300 ns to 1 ms at five corners without mismatch, at 20 uA each with vdd up. With mismatch it failed 27 of 30 samples of a 1 ms ramp at fast_hot (signoff run bench/powerup.toml): at 85 C on fast transistors the latch decides at about 0.2 V of vddh in weak inversion, where the always-on device is weakest and the latch devices' mismatch decides. Fix: the no-supply detector described above. In the same run 27 of 30 samples still split the wrong way at 0.3 V of vddh, and the strong pull-down set every one right by 1 V (make powerup).
+- **The driver's load on reset_n tipped the reset shifter.** With the trigger enable's delay stage on reset_n, reset_n carried about 30 fF of NMOS gate against nothing on reset, and a 10 us vddh ramp at ff and 85 C settled with the reset on (scratch run). Fix: the delay stage takes gate_r1, and XM18 is 4 um in place of 6 um.
+- **A slow input edge alone did not remove the shifter's dip.** Slowing the fall of in_n (XM2 at 0.15 um) cut the dip below ground to -0.04 V at fast_hot but left -0.24 V at slow_cold, where the 20 um pull-down turns off higher on its gate swing and the rest couples into a floating output (scratch runs of the schematic cycle bench). Fix: cross-coupled HV NMOS holders (XM10, XM11) keep the low side until the latch PMOS takes over. The dip is -0.03 to -0.08 V at the three corners.
+- **A photon just after RST was held by the reset device.** The reset command's release came through the slow input edge of the reset shifter, and reset_n rose 2.0 ns after RST fell at tt, so a photon 0.5 ns after RST fell drew STOP 2.93 ns after its onset at tt and 3.83 ns at slow_cold (sim rearm on the schematic, after_rst_stop_ns). Fix: XM2 is 0.25 um long in place of 0.4 um, and the driver's first reset inverter is skewed to a low threshold (XM7 0.5 um, XM8 1 um), so RST falling to the reset device off is 1.5 to 2.3 ns over the corners against 1.9 to 2.7 ns (scratch runs).
+- **The planted trigger fault first crashed its bench.** A layout fault that rewires XM19 breaks the LVS match, and the extraction then names the inner nets by position, so the cycle bench's probes of gate_q1 and s found nothing and the deck stopped. Fix: the quench bench, which probes only the ports and the bench diode, carries the rows that the fault must fail.
+- **The operating point failed at slow_cold on the extracted channel.** See rshunt above. The schematic converged in every device order tried, and the extracted netlist in 1 of 6; larger gmin did not help.
+- **The first guarded drawing failed LVS for the wrong reason under the layout fault.** The via columns of the pad devices were sized from the quench PMOS's height, so on the half-width reset device of the planted fault they reached the ring and shorted pad to vss. Fix: each device's columns are sized from its own height, and the fault now fails only on the reset device's width.
+- **The longer enable PMOS widened the channel.** XM20's 4 um length made the driver's HV PMOS row 28.0 um wide against 26.3 um, and that row sets the guard ring. Fix: the row was reordered so that every NMOS partner wider than its PMOS sits beside one with room to spare.
+- **DRC on the guarded drawing.** NW.e1 (an n-well ring drawn with zero width), M1.d and M2.d (gate contacts and one-column via stacks under the minimum area), Cnt.b (end contacts of abutting ring PCells; the side PCells stop short and drawn active closes each corner) and M1.b (a notch between the keeper's source strap and a via column). The ring spacings follow the kit deck's latch-up rules LU.a to LU.d1 and NW.c1 to NW.f1.
