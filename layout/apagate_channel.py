@@ -62,9 +62,11 @@ apagate_level_shifter  XM5    nmosHV  20    0.45  4  out_n    in_d     vss
 apagate_level_shifter  XM6    nmosHV  20    0.45  4  out      in_n     vss
 apagate_level_shifter  XM7    pmosHV  0.3   0.4   1  out_n    out      vddh
 apagate_level_shifter  XM8    pmosHV  0.3   0.4   1  out      out_n    vddh
-apagate_level_shifter  XM9    nmosHV  0.3   5     1  out_n    vddh     vss
+apagate_level_shifter  XM9    nmosHV  1     0.45  1  out_n    nopower  vss
 apagate_level_shifter  XM10   nmosHV  0.5   0.45  1  out      out_n    vss
 apagate_level_shifter  XM11   nmosHV  2     0.45  1  out_n    out      vss
+apagate_level_shifter  XM12   pmosHV  0.3   10    1  nopower  vss      vddh
+apagate_level_shifter  XM13   nmosHV  0.5   0.45  1  nopower  vdd      vss
 apagate_quench_driver  XM1    pmosHV  0.3   2     1  gate_q1  quench   vddh
 apagate_quench_driver  XM2    nmosHV  0.5   0.45  1  gate_q1  quench   vss
 apagate_quench_driver  XM16   pmosHV  1     0.4   1  gate_q1  reset_n  vddh
@@ -142,11 +144,14 @@ ROWS = [
     ("shift_n", "nmosHV flipped", """
         ptap xsense.XMIN xsense.XMCAS ptap xshift_reset.XM5 xshift_reset.XM6 ptap
         xshift_quench.XM5 xshift_quench.XM6 ptap"""),
-    ("keep", "nmosHV", """
-        ptap xshift_quench.XM9 xshift_quench.XM11 xshift_quench.XM10 ptap"""),
+    ("detect", "pmosHV", """
+        ntap xshift_reset.XM12 xshift_quench.XM12 ntap"""),
+    # The shifter devices start at 13.1 um, so their lanes clear the driver's gate_r1 and
+    # gate_r2 lanes above and their drains face the vddh strips of the high_p row.
     ("trigger", "nmosHV", """
-        ptap xdriver.XM17 xdriver.XM18 xdriver.XM19 xshift_reset.XM9 xshift_reset.XM11
-        xshift_reset.XM10 ptap"""),
+        ptap xdriver.XM17 xdriver.XM18 xdriver.XM19 =13.1 xshift_reset.XM13 xshift_reset.XM9
+        xshift_reset.XM11 xshift_reset.XM10 xshift_quench.XM10 xshift_quench.XM11
+        xshift_quench.XM9 xshift_quench.XM13 ptap"""),
     ("high_p", "pmosHV flipped", """
         ntap xdriver.XM3 xdriver.XM16 xdriver.XM5 xdriver.XM1 xdriver.XM7 +0.05 xdriver.XM9
         xdriver.XM20 xdriver.XM11 xshift_reset.XM7 xshift_reset.XM8 xshift_quench.XM7
@@ -219,30 +224,27 @@ TRACKS = {
         "quench_n",
         "vss:0.8",
     ],
-    "keep": [
+    "detect": [
         "vcas shift_reset.in_d",
         "shift_reset.in_n",
         "shift_quench.in_d",
         "shift_quench.in_n",
-        "quench",
-        "quench_n",
         "vss",
-        "vddh",
         "pad",
     ],
     "trigger": [
-        "quench_n",
-        "quench",
-        "vss:0.8",
         "vddh",
-        "reset",
+        "shift_reset.nopower shift_quench.nopower",
+        "vdd",
         "reset_n",
-        "driver.settled",
+        "quench",
+        "quench_n",
+        "driver.settled reset",
         "pad",
     ],
     "high_p": [
-        "driver.trigger_1",
-        "driver.trigger_2",
+        "driver.trigger_1 shift_reset.nopower",
+        "driver.trigger_2 shift_quench.nopower",
         "vss:0.8",
         "driver.gate_q1 driver.gate_r1 reset",
         "driver.gate_q2 driver.gate_r2 reset_n",
@@ -282,6 +284,7 @@ VERTICALS = {
     "driver.gate_r1": [12.4],
     "comparator.o1": [13.8],
     "driver.gate_r2": [13.9],
+    "shift_reset.nopower": [14.6],
     "comparator.o2": [14.8],
     "raw": [15.8],
     "driver.settled": [16.9],
@@ -295,6 +298,7 @@ VERTICALS = {
     "shift_quench.in_n": [21.5],
     "shift_quench.in_d": [22.2],
     "shift_reset.in_n": [23.5],
+    "shift_quench.nopower": [23.5],  # above the end of shift_reset.in_n
     "shift_reset.in_d": [24.4],
     "quench_n": [25.0],
     "quench": [25.6],
@@ -315,7 +319,7 @@ SHIELD_LANES = {
     "logic_p": ("vss", ["raw"]),
     "compare_n": ("vss", ["s", "comparator.o2", "comparator.raw_n"]),
     "sense_p": ("vdd", ["comparator.m", "comparator.o1", "comparator.o2", "raw"]),
-    "keep": ("vss", ["pad", "vcas"]),
+    "detect": ("vss", ["pad", "vcas"]),
 }
 
 PAD_DEVICES = ("xdriver.XM13", "xdriver.XM14", "xdriver.XM15")
