@@ -12,10 +12,13 @@ xq_n q q_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vrst_source rst_source 0 pulse({vdd} 0 5n 100p 100p 10n 100n)
 xrst_p rst rst_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xrst_n rst rst_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* The reset shifter takes rst_n from an inverter sized as the quench logic's.
+xrst_inv_p rst_n rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xrst_inv_n rst_n rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * LEVEL SHIFTERS AND DRIVER
 xshift_q q quench quench_n vdd vddh 0 apagate_level_shifter
-xshift_rst rst reset reset_n vdd vddh 0 apagate_level_shifter
+xshift_rst rst_n reset_n reset vdd vddh 0 apagate_level_shifter
 xdriver quench reset_n pad nkeep vddh 0 apagate_quench_driver
 
 * KEEPER BIAS
