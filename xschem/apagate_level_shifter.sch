@@ -39,13 +39,13 @@ N 260 -280 260 -220 {lab=in}
 N 260 -220 260 -160 {lab=in}
 N 260 -160 280 -160 {lab=in}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -280 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives a 20u pull-down and M3, M4} 420 -285 0 0 0.18 0.18 {}
+T {drives M3, M4} 420 -285 0 0 0.18 0.18 {}
 N 320 -420 320 -310 {lab=vdd}
 N 320 -280 330 -280 {lab=vdd}
 N 330 -420 330 -280 {lab=vdd}
 N 320 -250 320 -220 {lab=in_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {slow fall, so M6 lets go of out only as M8 takes over} 420 -165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives M3, M4} 420 -165 0 0 0.18 0.18 {}
 N 320 -220 320 -190 {lab=in_n}
 N 320 -130 320 100 {lab=vss}
 N 320 -160 330 -160 {lab=vss}
@@ -70,7 +70,7 @@ N 720 -160 730 -160 {lab=vss}
 N 730 -160 730 100 {lab=vss}
 N 720 -220 1000 -220 {lab=in_d}
 C {lab_wire.sym} 900 -220 0 0 {name=l2 lab=in_d}
-T {in_d trails in_n by one inverter, so out_n falls later than out. The quench driver relies on this for break-before-make.} 100 140 0 0 0.18 0.18 {}
+T {in_d trails in_n by one inverter, so out_n falls later than out. The quench driver relies on this for break-before-make.} 100 560 0 0 0.18 0.18 {}
 T {PULL-DOWNS} 1200 -190 0 0 0.3 0.3 {}
 N 1000 -220 1000 -60 {lab=in_d}
 N 1000 -60 1060 -60 {lab=in_d}
@@ -79,8 +79,8 @@ T {12 times the latch PMOS at slow_cold (35 uA/um with a 1.08 V gate)} 1130 0 0 
 N 1100 -30 1100 100 {lab=vss}
 N 1100 -60 1110 -60 {lab=vss}
 N 1110 -60 1110 100 {lab=vss}
-N 1440 -60 1460 -60 {lab=in_n}
-C {lab_pin.sym} 1440 -60 0 0 {name=l3 lab=in_n}
+N 1440 -60 1460 -60 {lab=in_slow}
+C {lab_pin.sym} 1440 -60 0 0 {name=l3 lab=in_slow}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -60 0 0 {name=M6 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {12 times the latch PMOS at slow_cold (35 uA/um with a 1.08 V gate)} 1600 -65 0 0 0.18 0.18 {}
 N 1500 -30 1500 100 {lab=vss}
@@ -139,8 +139,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -60 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 mo
 N 1380 -30 1380 100 {lab=vss}
 N 1380 -60 1390 -60 {lab=vss}
 N 1390 -60 1390 100 {lab=vss}
-T {M10 and M11 hold the low side while its pull-down turns off. M11 is the wider, so a slow vddh ramp tips the latch to out high.} 100 165 0 0 0.18 0.18 {}
-T {While vdd is absent, nopower follows vddh and M9 sets out high and out_n low, whatever the vddh ramp and the mismatch.} 100 190 0 0 0.18 0.18 {}
+T {M10 and M11 hold the low side while its pull-down turns off. M11 is the wider, so a slow vddh ramp tips the latch to out high.} 100 585 0 0 0.18 0.18 {}
+T {While vdd is absent, nopower follows vddh and M9 sets out high and out_n low, whatever the vddh ramp and the mismatch.} 100 610 0 0 0.18 0.18 {}
 T {NO SUPPLY} 1900 -560 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2080 -500 0 0 {name=l8 lab=vddh}
 N 2080 -500 2080 -410 {lab=vddh}
@@ -163,3 +163,26 @@ N 2080 -220 2090 -220 {lab=vss}
 N 2090 -220 2090 100 {lab=vss}
 C {lab_pin.sym} 2080 100 0 0 {name=l13 lab=vss}
 N 2090 100 2080 100 {lab=vss}
+T {SLOW DRIVE OF M6} 100 230 0 0 0.3 0.3 {}
+C {lab_pin.sym} 160 380 0 0 {name=l14 lab=in}
+N 160 380 260 380 {lab=in}
+N 260 320 280 320 {lab=in}
+N 260 320 260 380 {lab=in}
+N 260 380 260 440 {lab=in}
+N 260 440 280 440 {lab=in}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 320 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast rise, so M6 pulls out down as fast as before} 420 315 0 0 0.18 0.18 {}
+C {lab_pin.sym} 320 260 0 0 {name=l15 lab=vdd}
+N 320 260 320 290 {lab=vdd}
+N 320 320 340 320 {lab=vdd}
+C {lab_pin.sym} 340 320 2 0 {name=l16 lab=vdd}
+N 320 350 320 380 {lab=in_slow}
+N 320 380 320 410 {lab=in_slow}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=M15 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slow fall, so M6 lets go of out only as M8 takes over} 420 435 0 0 0.18 0.18 {}
+N 320 470 320 500 {lab=vss}
+C {lab_pin.sym} 320 500 0 0 {name=l17 lab=vss}
+N 320 440 340 440 {lab=vss}
+C {lab_pin.sym} 340 440 2 0 {name=l18 lab=vss}
+N 320 380 560 380 {lab=in_slow}
+C {lab_pin.sym} 560 380 2 0 {name=l19 lab=in_slow}
