@@ -21,7 +21,7 @@ xrst_inv_n rst_n rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * LEVEL SHIFTERS AND DRIVER
 xshift_q q quench quench_n vdd vddh 0 apagate_level_shifter
 xshift_rst rst_n reset_n reset vdd vddh 0 apagate_level_shifter
-xdriver quench reset_n pad nkeep vddh_driver 0 apagate_quench_driver
+xdriver quench reset_n reset pad nkeep vddh_driver 0 apagate_quench_driver
 
 * KEEPER BIAS
 ikeep vddh nkeep 0.5u

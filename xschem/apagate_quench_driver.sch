@@ -111,8 +111,13 @@ N 260 -80 260 -20 {lab=reset_n}
 N 260 -20 260 40 {lab=reset_n}
 N 260 40 280 40 {lab=reset_n}
 N 160 -20 260 -20 {lab=reset_n}
-N 320 -20 660 -20 {lab=gate_r1}
-C {lab_wire.sym} 560 -20 0 0 {name=l10 lab=gate_r1}
+N 320 -20 460 -20 {lab=gate_r1}
+C {lab_pin.sym} 460 -20 2 0 {name=l10 lab=gate_r1}
+C {ipin.sym} 560 60 0 0 {name=p7 lab=reset}
+N 560 60 620 60 {lab=reset}
+N 620 60 620 -20 {lab=reset}
+N 620 -20 660 -20 {lab=reset}
+T {reset falls a stage before reset_n rises, so the reset device lets go early} 480 90 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -80 0 0 {name=M9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {fast rise to start the reset turn-off} 820 -85 0 0 0.18 0.18 {}
 N 720 -80 730 -80 {lab=vddh}
@@ -125,10 +130,10 @@ N 720 70 720 140 {lab=vss}
 N 730 40 730 140 {lab=vss}
 N 720 -50 720 -20 {lab=gate_r2}
 N 720 -20 720 10 {lab=gate_r2}
-N 660 -80 680 -80 {lab=gate_r1}
-N 660 -80 660 -20 {lab=gate_r1}
-N 660 -20 660 40 {lab=gate_r1}
-N 660 40 680 40 {lab=gate_r1}
+N 660 -80 680 -80 {lab=reset}
+N 660 -80 660 -20 {lab=reset}
+N 660 -20 660 40 {lab=reset}
+N 660 40 680 40 {lab=reset}
 N 720 -20 1060 -20 {lab=gate_r2}
 C {lab_wire.sym} 960 -20 0 0 {name=l11 lab=gate_r2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -80 0 0 {name=M11 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
