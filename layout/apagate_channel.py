@@ -55,11 +55,11 @@ apagate_quench_logic   XM20   nmos    0.9   0.13  1  s2       rst_n    vss
 apagate_quench_logic   XM17   pmos    2     0.13  1  stop     sn       vdd
 apagate_quench_logic   XM18   nmos    1     0.13  1  stop     sn       vss
 apagate_level_shifter  XM1    pmos    3     0.13  1  in_n     in       vdd
-apagate_level_shifter  XM2    nmos    0.15  0.25  1  in_n     in       vss
+apagate_level_shifter  XM2    nmos    1.5   0.13  1  in_n     in       vss
 apagate_level_shifter  XM3    pmos    3     0.13  1  in_d     in_n     vdd
 apagate_level_shifter  XM4    nmos    1.5   0.13  1  in_d     in_n     vss
 apagate_level_shifter  XM5    nmosHV  20    0.45  4  out_n    in_d     vss
-apagate_level_shifter  XM6    nmosHV  20    0.45  4  out      in_n     vss
+apagate_level_shifter  XM6    nmosHV  20    0.45  4  out      in_slow  vss
 apagate_level_shifter  XM7    pmosHV  0.3   0.4   1  out_n    out      vddh
 apagate_level_shifter  XM8    pmosHV  0.3   0.4   1  out      out_n    vddh
 apagate_level_shifter  XM9    nmosHV  1     0.45  1  out_n    nopower  vss
@@ -67,6 +67,8 @@ apagate_level_shifter  XM10   nmosHV  0.5   0.45  1  out      out_n    vss
 apagate_level_shifter  XM11   nmosHV  2     0.45  1  out_n    out      vss
 apagate_level_shifter  XM12   pmosHV  0.3   10    1  nopower  vss      vddh
 apagate_level_shifter  XM13   nmosHV  0.5   0.45  1  nopower  vdd      vss
+apagate_level_shifter  XM14   pmos    3     0.13  1  in_slow  in       vdd
+apagate_level_shifter  XM15   nmos    0.15  0.25  1  in_slow  in       vss
 apagate_quench_driver  XM1    pmosHV  0.3   2     1  gate_q1  quench   vddh
 apagate_quench_driver  XM2    nmosHV  0.5   0.45  1  gate_q1  quench   vss
 apagate_quench_driver  XM16   pmosHV  1     0.4   1  gate_q1  reset_n  vddh
@@ -129,8 +131,8 @@ ROWS = [
     ("compare_n", "nmos even", """
         ptap xcomparator.XMTAIL dummy:xcomparator.XM1 xcomparator.XM1 xcomparator.XM2
         xcomparator.XM2 xcomparator.XM1 dummy:xcomparator.XM1 +1.4 xcomparator.XM6
-        xcomparator.XM8 xcomparator.XM10 +2.6 xshift_quench.XM2 xshift_quench.XM4 xshift_reset.XM2
-        xshift_reset.XM4 ptap"""),
+        xcomparator.XM8 xcomparator.XM10 =19.29 xshift_quench.XM2 xshift_quench.XM15
+        xshift_quench.XM4 xshift_reset.XM2 xshift_reset.XM15 xshift_reset.XM4 ptap"""),
     ("compare_p", "pmos flipped", """
         ntap dummy:xcomparator.XM4@dummy:xcomparator.XM1 xcomparator.XM4@xcomparator.XM1
         xcomparator.XM3@xcomparator.XM2 xcomparator.XM3@xcomparator.XM2#2
@@ -139,7 +141,8 @@ ROWS = [
         xcomparator.XM9@xcomparator.XM10 xcomparator.XM4S ntap"""),
     ("sense_p", "pmos", """
         ntap dummy:xsense.XMLOAD1 xsense.XMLOAD1 xsense.XMLOAD2 dummy:xsense.XMLOAD2 xsense.XMPRE
-        =20.4 xshift_quench.XM1 xshift_quench.XM3 xshift_reset.XM1 xshift_reset.XM3 ntap"""),
+        =19.29 xshift_quench.XM1 xshift_quench.XM14 xshift_quench.XM3 xshift_reset.XM1
+        xshift_reset.XM14 xshift_reset.XM3 ntap"""),
     ("guard", "guard", ""),
     ("shift_n", "nmosHV flipped", """
         ptap xsense.XMIN xsense.XMCAS ptap xshift_reset.XM5 xshift_reset.XM6 ptap
@@ -197,26 +200,25 @@ TRACKS = {
     ],
     "compare_p": [
         "vss",
-        "comparator.tail shift_reset.in_d",
-        "comparator.o1 comparator.o2 raw shift_quench.in_n",
-        "comparator.m comparator.hx shift_reset.in_n",
-        "comparator.raw_n shift_quench.in_d",
+        "comparator.tail shift_quench.in_n shift_reset.in_n",
+        "comparator.o1 comparator.o2 raw shift_quench.in_slow shift_reset.in_d",
+        "comparator.m comparator.hx shift_quench.in_d shift_reset.in_slow",
+        "comparator.raw_n",
         "vdd",
     ],
     "sense_p": [
         "comparator.m comparator.o1",
-        "comparator.o2 comparator.raw_n",
+        "comparator.o2 comparator.raw_n shift_quench.in_n",
         "raw",
         "vdd",
         "pbias rst_n",
-        "q shift_quench.in_n shift_reset.in_n",
+        "q shift_reset.in_n",
     ],
     "guard": [
         "vdd",
-        "s shift_quench.in_n",
-        "shift_quench.in_d",
-        "shift_reset.in_n",
-        "shift_reset.in_d",
+        "s shift_quench.in_n shift_reset.in_n",
+        "shift_quench.in_slow shift_reset.in_d",
+        "shift_quench.in_d shift_reset.in_slow",
     ],
     "shift_n": [
         "sense.x s reset quench",
@@ -226,9 +228,9 @@ TRACKS = {
     ],
     "detect": [
         "vcas shift_reset.in_d",
-        "shift_reset.in_n",
+        "shift_reset.in_slow",
         "shift_quench.in_d",
-        "shift_quench.in_n",
+        "shift_quench.in_slow",
         "vss",
         "pad",
     ],
@@ -295,10 +297,12 @@ VERTICALS = {
     "rst_n": [19.3],
     "reset": [20.2],
     "reset_n": [20.8],
-    "shift_quench.in_n": [21.5],
+    "shift_quench.in_n": [20.2],  # below the start of reset
+    "shift_quench.in_slow": [21.5],
     "shift_quench.in_d": [22.2],
-    "shift_reset.in_n": [23.5],
-    "shift_quench.nopower": [23.5],  # above the end of shift_reset.in_n
+    "shift_reset.in_n": [22.85],
+    "shift_reset.in_slow": [23.5],
+    "shift_quench.nopower": [23.5],  # above the end of shift_reset.in_slow
     "shift_reset.in_d": [24.4],
     "quench_n": [25.0],
     "quench": [25.6],
