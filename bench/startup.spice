@@ -135,7 +135,8 @@ let rearmed = (terminal lt 0.15) * (flag lt half)
 * WITHOUT VDD
 * While pixel 2 has vddh alone, both pads must sit within 150 mV of vddh (quench on, reset
 * off) and its vddh current must stay small. A shifter that settled with the reset on would
-* hold the pad low and draw milliamperes through the reset device.
+* hold the pad low, and with the quench on too draw 3 to 7 mA. The ramp itself draws a few
+* hundred microamperes for a few nanoseconds while the shifters take their state near 1 V.
 meas tran high_supply find v(vddh2) at=1100n
 meas tran pad_low_a min v(pad2_a) from=1030n to=1120n
 meas tran pad_low_b min v(pad2_b) from=1030n to=1120n
@@ -146,7 +147,7 @@ let unpowered_pad_v = min(pad_low_a, pad_low_b)
 let unpowered_peak_ua = max(abs(ramp_current), abs(ramp_current_low)) * 1e6
 let unpowered_hold_ua = -hold_current * 1e6
 print high_supply unpowered_pad_v unpowered_peak_ua unpowered_hold_ua
-let unpowered = (unpowered_pad_v gt high_supply - 0.15) * (unpowered_peak_ua lt 500) * (unpowered_hold_ua lt 20)
+let unpowered = (unpowered_pad_v gt high_supply - 0.15) * (unpowered_peak_ua lt 1000) * (unpowered_hold_ua lt 20)
 
 let armed = branches * detected * rearmed * unpowered
 print terminal flag fired seen branches detected rearmed unpowered armed

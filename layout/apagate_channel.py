@@ -81,8 +81,8 @@ apagate_quench_driver  XM5    pmosHV  8     0.4   2  gate_p   gate_q2  vddh
 apagate_quench_driver  XM6    nmosHV  12    0.45  3  gate_p   gate_q2  vss
 apagate_quench_driver  XM7    pmosHV  0.5   0.4   1  gate_r1  reset_n  vddh
 apagate_quench_driver  XM8    nmosHV  1     0.45  1  gate_r1  reset_n  vss
-apagate_quench_driver  XM9    pmosHV  2     0.4   1  gate_r2  gate_r1  vddh
-apagate_quench_driver  XM10   nmosHV  1     0.45  1  gate_r2  gate_r1  vss
+apagate_quench_driver  XM9    pmosHV  2     0.4   1  gate_r2  reset    vddh
+apagate_quench_driver  XM10   nmosHV  1     0.45  1  gate_r2  reset    vss
 apagate_quench_driver  XM20   pmosHV  0.3   4     1  settled  gate_r1  vddh
 apagate_quench_driver  XM21   nmosHV  0.5   0.45  1  settled  gate_r1  vss
 apagate_quench_driver  XC1    cmim    4     4     1  settled  -        vss
@@ -99,7 +99,7 @@ PORTS = {
     "apagate_comparator": "s vth raw nbias vdd vss",
     "apagate_quench_logic": "raw gate rst q stop rst_n vdd vss",
     "apagate_level_shifter": "in out out_n vdd vddh vss",
-    "apagate_quench_driver": "quench reset_n pad nkeep vddh vss",
+    "apagate_quench_driver": "quench reset_n reset pad nkeep vddh vss",
 }
 INSTANCES = """
 xsense         apagate_sense          pad s rst_n vcas pbias vdd vss
@@ -107,7 +107,7 @@ xcomparator    apagate_comparator     s vth raw nbias vdd vss
 xlogic         apagate_quench_logic   raw gate rst q stop rst_n vdd vss
 xshift_quench  apagate_level_shifter  q quench quench_n vdd vddh vss
 xshift_reset   apagate_level_shifter  rst_n reset_n reset vdd vddh vss
-xdriver        apagate_quench_driver  quench reset_n pad nkeep vddh vss
+xdriver        apagate_quench_driver  quench reset_n reset pad nkeep vddh vss
 """
 CHANNEL_PORTS = "pad stop rst gate vth nbias pbias vcas nkeep vdd vddh vss".split()
 
@@ -257,8 +257,9 @@ TRACKS = {
     "high_n": [
         "reset_n",
         "quench",
-        "driver.gate_q1 driver.gate_r1 reset",
+        "driver.gate_q1 driver.gate_r1",
         "driver.gate_q2 driver.gate_r2 quench_n",
+        "reset",
     ],
     "top": [
         "vss:0.8",
