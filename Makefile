@@ -178,4 +178,4 @@ $(sort $(CROSSING_LOGS)): build/crossings/%.log:
 .PHONY: powerup
 
 powerup: netlists
-	signoff run bench/powerup.toml -j 4
+	signoff run bench/powerup.toml -j 2

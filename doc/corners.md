@@ -36,90 +36,89 @@ The configuration carries five rows so that signoff judges each crossing: stop_d
 
 ## Results
 
-The driver, the level shifter and the bias block changed after the last run on the extracted channel (quench trigger, shifter hold devices, vcas capacitor), and the drawn channel has not caught up. Every figure below therefore comes from one pass of `make crossings CROSSINGS_CONFIG=build/scratch/crossings_schematic.toml SIM_FLAGS=--schematic CROSSING_JOBS=1` on the channel's schematic. The scratch configuration is bench/crossings.toml with the stop and gate_fall decks copied to probe the comparator tail and the delayed gate by their schematic names (`xcomparator.tail`, `xlogic.late`), since the committed decks name them as the extracted channel does. The pass took 36 min with one run at a time on a machine shared with other work. "sim BENCH" is `signoff sim bench/crossings.toml BENCH --corner CORNER --schematic` with the corner of the column. Where a bench prints a figure for each channel or pixel, the tables give the worse one. signoff's words "met on the schematic" only mean that `signoff sim` is no sign-off.
+Every figure below is from one `make crossings CROSSING_JOBS=6` run on the final circuit and drawing, with the channel extracted (capacitance only) where a bench holds it (stop, rearm, gate_fall, ladder, startup, hv_stress, cycle) and the leaf schematics otherwise (level_shifter, driver, offset). The bias block and the ladder are schematics with their wire estimates. The run took 16 min 53 s of wall time on 8 cores shared with the power-up run below. "sim BENCH" is `signoff sim bench/crossings.toml BENCH --corner CORNER` with the corner of the column. Where a bench prints a figure for each channel or photon, the tables give the worst. signoff's words "met on the schematic" in build/crossings/table.md only mean that `signoff sim` is no sign-off.
+
+Every run finished, and every row was met at every crossing.
 
 | Figure | Run | Limit | ss_hot_low | ff_hot_low | ss_cold_fastpassives | ff_hot_slowpassives | tt_res_wcs | tt_res_bcs |
 |---|---|---|---|---|---|---|---|---|
-| Avalanche to STOP (ns) | sim stop | at most 3 | 1.76 | 1.34 | 1.67 | 1.25 | 1.43 | 1.43 |
-| Comparator tail Vds at the trip point (mV) | sim stop | | 258 | 336 | 216 | 487 | 349 | 349 |
-| RST to re-armed and STOP low (ns) | sim rearm | at most 10 | 2.71 | 2.10 | 2.26 | 1.84 | 1.95 | 1.95 |
-| Level shifter delay, rising (ns) | sim level_shifter | | 2.43 | 1.65 | 2.09 | 1.39 | 1.58 | 1.58 |
-| Level shifter delay, falling (ns) | sim level_shifter | | 0.23 | 0.14 | 0.22 | 0.09 | 0.13 | 0.13 |
-| Driver, q to diode within 150 mV of vddh (ns) | sim driver | at most 5 | 4.20 | 2.89 | 3.57 | 2.46 | 2.79 | 2.79 |
-| Driver, RST to diode within 150 mV of 0 V (ns) | sim driver | | 4.21 | 3.11 | 3.54 | 2.71 | 2.91 | 2.91 |
-| Gate-fall delay, gate to `late` (ns) | sim gate_fall | | 9.52 | 5.40 | 6.39 | 4.79 | 5.49 | 4.67 |
-| RST falling to STOP, photon during RST (ns) | sim gate_fall | | 4.91 | 3.43 | 4.41 | 3.09 | 3.52 | 3.52 |
-| Gate-fall margin (ns) | sim gate_fall | at least 1 | 4.60 | 1.97 | 1.98 | 1.71 | 1.97 | 1.16 |
-| Comparator trip minus vth, nominal (mV) | sim offset | | -24.9 | -23.0 | -21.1 | -24.5 | -21.9 | -21.9 |
-| vth (mV) | sim ladder | | 720 | 720 | 720 | 880 | 800 | 800 |
+| Avalanche to STOP, worst of 14 photons (ns) | sim stop | at most 3 | 2.86 | 2.16 | 2.72 | 2.00 | 2.31 | 2.33 |
+| Comparator tail Vds at the trip point (mV) | sim stop | | 265 | 354 | 221 | 508 | 363 | 363 |
+| RST to re-armed (ns) | sim rearm | at most 10 | 4.13 | 3.07 | 3.38 | 2.67 | 2.87 | 2.87 |
+| Level shifter delay, rising and falling (ns) | sim level_shifter | | 1.28, 0.23 | 0.98, 0.14 | 1.03, 0.22 | 0.91, 0.10 | 0.93, 0.13 | 0.93, 0.13 |
+| Driver, q to D within 150 mV of vddh (ns) | sim driver | at most 5 | 3.06 | 2.23 | 2.52 | 1.99 | 2.16 | 2.16 |
+| Driver, RST to D within 150 mV of 0 V (ns) | sim driver | | 3.05 | 2.33 | 2.49 | 2.06 | 2.17 | 2.17 |
+| Gate-fall delay, gate to `late` (ns) | sim gate_fall | | 11.79 | 6.76 | 8.25 | 5.80 | 6.73 | 5.90 |
+| RST falling to STOP, photon during RST (ns) | sim gate_fall | | 3.22 | 2.22 | 3.10 | 2.00 | 2.40 | 2.39 |
+| Gate-fall margin (ns) | sim gate_fall | at least 1 | 8.57 | 4.54 | 5.15 | 3.80 | 4.33 | 3.51 |
+| Comparator trip minus vth, nominal (mV) | sim offset | | -24.9 | -23.0 | -21.1 | -24.5 | -22.1 | -21.9 |
 | vth below vdd (mV) | sim ladder | | 360 | 360 | 360 | 440 | 400 | 400 |
 | Ladder current (uA) | sim ladder | | 4.89 | 5.98 | 6.09 | 5.98 | 5.50 | 6.72 |
-| Bias vcas branch current (uA) | sim startup | 0.5 to 2 | 0.80 | 1.12 | 0.83 | 1.49 | 1.16 | 1.17 |
-| Both channels armed after start-up, either supply order | sim startup | armed | armed | armed | armed | armed | armed | armed |
-
-Every run finished, and every row was met at every crossing. The gate_fall runs were repeated once, alone, after the first pass stopped on the extracted name of `late`.
+| Bias vcas branch current (uA) | sim startup | 0.5 to 2 | 0.73 | 1.10 | 0.82 | 1.43 | 1.10 | 1.14 |
+| Both channels armed after start-up, either supply order, with the vddh ramp without vdd | sim startup | armed | armed | armed | armed | armed | armed | armed |
 
 ### Bench diode
 
-STOP is the worse channel of sim stop, and quench, avalanche, cathode charge and re-arm come from sim cycle (onset to D within 150 mV of vddh, onset to the avalanche below its latching current, the cathode's charge for one photon, RST to re-armed). The 1 kohm columns are the locked corners themselves.
+STOP is the worst of the 14 photons of sim stop, with photons at the other channel's quench and re-arm among them, and quench, avalanche and charge come from sim cycle (onset to D within 150 mV of vddh, onset to the avalanche below its latching current, the cathode's charge for one photon). The 1 kohm rows are the locked corners themselves.
 
-| Spreading resistance | Figure | tt | slow_cold | fast_hot |
+| Spreading resistance | STOP, tt / slow_cold / fast_hot (ns) | Quench (ns) | Avalanche (ns) | Cathode charge (pC) |
 |---|---|---|---|---|
-| 0.5 kohm | STOP (ns), quench (ns), avalanche (ns), charge (pC) | 1.17, 1.08, 0.93, 2.89 | 1.38, 1.08, 1.28, 3.12 | 1.03, 1.06, 0.82, 2.77 |
-| 1 kohm | STOP (ns), quench (ns), avalanche (ns), charge (pC) | 1.43, 1.48, 1.30, 2.37 | 1.67, 1.54, 1.63, 2.55 | 1.25, 1.41, 1.17, 2.25 |
-| 2 kohm | STOP (ns), quench (ns), avalanche (ns), charge (pC) | 1.93, 2.11, 1.88, 1.96 | 2.22, 2.26, 2.19, 2.10 | 1.70, 1.99, 1.72, 1.85 |
-| 3 kohm | STOP (ns), quench (ns), avalanche (ns), charge (pC) | 2.39, 2.68, 2.41, 1.78 | 2.74, 2.88, 2.72, 1.90 | 2.09, 2.49, 2.21, 1.67 |
+| 0.5 kohm | 2.05 / 2.40 / 1.78 | 1.12 / 1.11 / 1.10 | 0.97 / 1.32 / 0.86 | 3.01 / 3.25 / 2.90 |
+| 1 kohm | 2.32 / 2.70 / 2.02 | 1.54 / 1.60 / 1.47 | 1.36 / 1.69 / 1.22 | 2.48 / 2.67 / 2.37 |
+| 2 kohm | 2.82 / 3.26 / 2.46 | 2.20 / 2.34 / 2.07 | 1.98 / 2.28 / 1.80 | 2.06 / 2.21 / 1.96 |
+| 3 kohm | 3.30 / 3.79 / 2.88 | 2.79 / 3.00 / 2.61 | 2.52 / 2.83 / 2.31 | 1.87 / 2.00 / 1.76 |
 
-The re-arm does not move with the diode (1.95, 2.26 and 1.84 ns at tt, slow_cold and fast_hot at every resistance), because the avalanche is over long before RST.
-
-| Latching current at tt | 50 uA | 100 uA | 200 uA |
-|---|---|---|---|
-| Avalanche (ns) | 1.33 | 1.30 | 1.26 |
-| Quench (ns) | 1.48 | 1.48 | 1.48 |
-| Cathode charge (pC) | 2.37 | 2.37 | 2.36 |
+The re-arm does not move with the diode (2.87, 3.38 and 2.67 ns at tt, slow_cold and fast_hot at every resistance). The latching current at tt hardly matters: from 50 to 200 uA the avalanche ends at 1.38 to 1.32 ns and the quench and charge move by 2 ps and 3 fC, because the active quench now ends the avalanche.
 
 ### HV stress
 
-The kit's SG13G2 HV MOS model cards give 3.3 V as the maximum drain-source voltage and 3.0 V for |Vgs|, |Vgd| and |Vds| in their safe-operating-area check (switched off by default). All figures are from sim hv_stress. A device's peak is the largest magnitude over the 100 ns record, and "over" counts the 80 HV devices of the pixel (39 a channel, two in the bias block) whose largest of the three exceeds the figure.
+The kit's SG13G2 HV MOS model cards give 3.3 V as the maximum drain-source voltage and 3.0 V for |Vgs|, |Vgd| and |Vds| in their safe-operating-area check (switched off by default). All figures are from sim hv_stress on the extracted channel, whose devices carry the extraction's numbers (the table in build/crossings/table.md names each by its extracted index and nets). A device's peak is the largest magnitude over the 100 ns record, over the pixel's 142 HV devices (70 a channel, the 20 um and 40 um devices counted by finger, and two in the bias block).
 
-| Corner | vddh (V) | Peak Vgs, Vgd, Vds (V) | Worst device | Over 3.0 V | Over 3.3 V | Pad, lowest and highest (V) | Quench shifter output, lowest (V) |
-|---|---|---|---|---|---|---|---|
-| ss_hot_low | 3.0 | 3.27, 3.26, 3.27 | xdriver XM22 (Vgs, Vgd), XM20 (Vds) | 73 | 0 | -0.027, 3.007 | -0.047 |
-| ff_hot_low | 3.0 | 3.37, 3.36, 3.37 | same | 73 | 3 | -0.029, 3.007 | -0.038 |
-| ss_cold_fastpassives | 3.0 | 3.31, 3.31, 3.31 | same | 73 | 3 | -0.028, 3.007 | -0.034 |
-| ff_hot_slowpassives | 3.6 | 4.02, 4.01, 4.02 | same | 76 | 76 | -0.038, 3.608 | -0.045 |
-| tt_res_wcs | 3.3 | 3.65, 3.64, 3.65 | same | 76 | 73 | -0.033, 3.308 | -0.049 |
-| tt_res_bcs | 3.3 | 3.70, 3.70, 3.70 | same | 76 | 73 | -0.033, 3.308 | -0.049 |
-| tt | 3.3 | 3.67, 3.67, 3.67 | same | 76 | 73 | -0.033, 3.308 | -0.049 |
-| slow_cold | 3.0 | 3.27, 3.27, 3.27 | same | 73 | 0 | -0.028, 3.007 | -0.035 |
-| fast_hot | 3.6 | 4.09, 4.08, 4.09 | same | 76 | 76 | -0.038, 3.609 | -0.047 |
+| Corner | vddh (V) | Peak Vgs, Vgd, Vds (V) | Pad, lowest and highest (V) | Quench shifter output, lowest (V) |
+|---|---|---|---|---|
+| ss_hot_low | 3.0 | 3.24, 3.16, 3.24 | -0.021, 3.037 | -0.042 |
+| ff_hot_low | 3.0 | 3.31, 3.22, 3.31 | -0.027, 3.041 | -0.047 |
+| ss_cold_fastpassives | 3.0 | 3.19, 3.13, 3.19 | -0.024, 3.038 | -0.036 |
+| ff_hot_slowpassives | 3.6 | 4.03, 3.93, 4.03 | -0.035, 3.652 | -0.056 |
+| tt_res_wcs, tt_res_bcs, tt | 3.3 | 3.64, 3.54, 3.64 | -0.030, 3.345 | -0.043 |
+| slow_cold | 3.0 | 3.19, 3.12, 3.19 | -0.024, 3.038 | -0.038 |
+| fast_hot | 3.6 | 4.03, 3.93, 4.03 | -0.035, 3.652 | -0.056 |
 
-build/crossings/table.md lists every device at every corner.
+At fast_hot 134 of the 142 devices exceed 3.3 V, and at tt 134 exceed 3.0 V, because every device that blocks vddh sees it. The worst are the shifters' latch PMOS (4.03 V): the side of each latch that the 20 um pull-down driven from in_d releases (quench_n, reset) still falls to -0.34 to -0.43 V at fast_hot as that pull-down's gate falls, and the driver's second reset stage (3.94 V), whose gate is on reset. The pad stays within 52 mV of vddh and 35 mV of vss.
+
+## Power-up without vdd
+
+`make powerup` runs `signoff run bench/powerup.toml` (outside CI): the whole pixel on its schematics with vdd at 0 and the bias reference off, vddh ramped from 0 over 1 ms and then held for 100 us, at fast_hot (ff, 3.6 V, 85 C) and ss_hot_low (ss, 3.0 V, 85 C) with 30 fixed-seed mismatch samples each. Its rows hold every sample to: each shifter split towards quench on and reset off by the time vddh passes 1 V, both pads within 150 mV of vddh after the ramp, the vddh current after the ramp at most 20 uA, and its peak during the ramp at most 500 uA. The CI start-up row runs the same case with a 1 us ramp on the extracted pixel at the locked corners.
+
+Every sample of both corners met every row (SIGNOFF PASS, 25 min 56 s of wall time with two runs at a time, beside the crossings run above).
+
+| Figure | fast_hot, 30 samples | ss_hot_low, 30 samples |
+|---|---|---|
+| Samples split the wrong way as vddh passes 0.3 V | 23 | 30 |
+| Smallest split as vddh passes 1 V (mV) | 999.99 | 999.99 |
+| Both pads below vddh after the ramp, worst (mV) | 0 | 0 |
+| vddh current after the ramp (nA) | 4.1 to 4.4 | 0.7 |
+| Peak vddh current during the ramp (uA) | 0.06 to 11.3 | 0.19 to 7.2 |
+
+At 0.3 V of vddh the latches still decide by leakage and mismatch, and most go the wrong way. By 1 V each shifter's no-supply pull-down has set every one with the quench on and the reset off, and the pads sit at vddh. With the right state nothing conducts, so the current after the ramp is nanoamperes.
 
 ## Failures found and mended
 
-- **Start-up missed at both slow crossings, on the vcas branch.** In the first pass, on the schematics before the channel was drawn, the photons on all four diodes fired, drew STOP and were re-armed, but the bias block's vcas branch carried 0.46 uA (ss_hot_low) and 0.13 uA (ss_cold_fastpassives) against its floor of 0.5 uA, so armed was 0. The branch was a PMOS copy into an HV diode stacked on an LV diode, and at 1.08 V on slow transistors the two diodes took 1.065 V and left the PMOS in triode. The locked slow_cold corner failed the same way in a scratch run. vcas now comes from one narrow, long HV diode, and the branch carries 0.80 to 1.49 uA over the crossings (table above). The failure is kept as the branch bounds of the startup row, which runs at every locked corner.
-
-## Found and still open
-
-- **The driver's `settled` inverter input dips below vss at every RST.** When reset_n falls at the start of A's RST, settle_n (the node of XM20, XM21 and C1) is pulled to -0.37 V at tt and -0.49 V at fast_hot before XM20 lifts it, so XM22 sees a |Vgs| of 3.67 V at tt and 4.09 V at fast_hot, and XM20 the same |Vds|. The long pull-down XM21 (0.3u/10u) holds settle_n through its channel, and reset_n's fall couples its gate charge into settle_n, which only the 4u x 4u MIM holds. This is the worst device at every corner. It needs a circuit change (for example a larger capacitor against XM21's gate area, or a short pull-down with its delay set elsewhere).
-- **Both shifters' outputs cross the rails at the start of RST.** At the same edge the quench shifter's `quench` rises 0.20 V above vddh and `quench_n` falls to -0.24 V, and the reset shifter's `reset` falls to -0.24 V (fast_hot). The gate of each 20 um pull-down couples its drain past the rail before the latch follows. This gives the level shifters' XM7 to XM11 and the driver's first stage 3.80 to 3.84 V at fast_hot. `quench` itself stays within 49 mV of vss, the figure that the shifter's slow input pull-down was added for.
-- **A vddh of 3.6 V is beyond the model cards' figures on its own.** Every device that blocks vddh sees it, so at vddh = 3.6 V 76 of the 80 devices exceed 3.3 V even with both dips removed, and at 3.0 V 73 of them reach the 3.0 V safe-operating-area figure. Only a stacked or cascoded HV path, or a narrower vddh range, changes that.
+- **Start-up missed at both slow crossings, on the vcas branch.** In the first pass, on the schematics before the channel was drawn, the photons on all four diodes fired, drew STOP and were re-armed, but the bias block's vcas branch carried 0.46 uA (ss_hot_low) and 0.13 uA (ss_cold_fastpassives) against its floor of 0.5 uA, so armed was 0. The branch was a PMOS copy into an HV diode stacked on an LV diode, and at 1.08 V on slow transistors the two diodes took 1.065 V and left the PMOS in triode. The locked slow_cold corner failed the same way in a scratch run. vcas now comes from one narrow, long HV diode. The failure is kept as the branch bounds of the startup row, which runs at every locked corner.
+- **A weak always-on device lost the shifters' power-up state to mismatch.** See doc/design_notes.md. The first `make powerup` run failed 27 of 30 samples at fast_hot, and the no-supply detector that replaced it passes every sample.
+- **The trigger enable's first delay stage dipped below vss,** to -0.37 V at tt and -0.49 V at fast_hot in a schematic pass of these crossings, because its long pull-down coupled reset_n's fall into a node that only its MIM held. The stage was replaced by one slow-rising inverter on gate_r1, which is no longer among the worst devices.
 
 ## Reading
 
-- **The rows hold from 0.5 to 3 kohm on the schematic.** The worst STOP is 2.74 ns at slow_cold and 3 kohm, 0.26 ns inside the limit. The STOP delay on the schematic is shorter than on the extracted channel, so this range must be run again once the channel is redrawn. On the extracted channel before the quench trigger, the third design review (finding 24) measured 3.13 and 3.67 ns at tt and slow_cold with 3 kohm, which missed the row, and 1.87, 2.24 and 1.61 ns with 0.5 kohm.
-- **The quench goals hold only near 1 kohm.** The goals for onset to D within 150 mV of vddh (1.8 ns at tt, 2.3 ns at slow_cold) are missed from 2 kohm at tt (2.11 ns) and at 3 kohm at slow_cold (2.88 ns), because the pad rises more slowly into the trigger's 1 V. The cathode charge goals (2.8 and 3.2 pC) are missed at tt with 0.5 kohm (2.89 pC), because the stronger avalanche delivers more before the quench.
-- **The latching current hardly matters now.** Between 50 and 200 uA the avalanche ends within 40 ps of its 100 uA figure and the charge moves by 3 fC at most, since the active quench, not the latch, now ends the avalanche.
-- **The pads stay inside their rails.** The deepest undershoot after a re-arm is 38 mV and the highest overshoot 9 mV above vddh.
-- **The level shifter is slower to rise.** Its rising delay is 1.58 ns at tt and 2.43 ns at ss_hot_low on the leaf schematic, against 0.57 and 0.88 ns before the hold devices and the slow input pull-down. The driver's re-arm on its leaf schematic follows (2.91 and 4.21 ns, from 1.66 and 2.28 ns).
-- **The gate-fall margin is thinner.** It is 1.16 ns at tt_res_bcs, against 2.83 ns on the previous extracted channel. RST falling to STOP for a photon during RST is 3.52 ns at tt, and the delayed gate falls 4.67 ns after the gate. Both will grow with the extracted wiring, so this margin must be read again on the redrawn channel.
+- **The STOP row holds up to about 1.5 kohm at every corner.** It holds from 0.5 to 2 kohm at tt and fast_hot and from 0.5 to 1 kohm at slow_cold (3.26 ns at 2 kohm there), and 3 kohm misses at tt and slow_cold. The trigger speeds the quench but not STOP, because s falls once the pad passes about 1 V and the trigger only acts above about 1.2 V, so the STOP delay is still the spreading resistance's time to lift the pad plus the comparator's response.
+- **The quench goals hold from 0.5 to about 1.5 kohm.** Onset to D within 150 mV of vddh misses its 1.8 ns goal at tt from 2 kohm (2.20 ns) and its 2.3 ns goal at slow_cold from 2 kohm (2.34 ns), because the pad reaches the trigger's trip later. The charge goals miss at 0.5 kohm (3.01 pC at tt against 2.8, 3.25 pC at slow_cold against 3.2), because the stronger avalanche delivers more before the quench.
+- **The slowest re-arm is 4.13 ns at ss_hot_low.** The reset device now turns on through the reset shifter's slow rising output, which the driver's second reset stage takes so that the device lets go about 1 ns sooner after RST.
+- **The gate-fall margin is 3.5 ns or more,** well above the 1 ns that the quench logic needs, because a photon during RST now draws STOP 2.0 to 3.2 ns after RST falls.
 - **The nominal trip sits 21 to 25 mV below vth.** This is the comparator's hysteresis on a falling s, not an offset. The offset row judges the spread over mismatch samples.
 - **The ladder holds vth at two thirds of vdd** at both resistor extremes, 360 to 440 mV below vdd, and draws 4.89 to 6.72 uA.
 
 ## Not run
 
-- Nothing was run on the extracted channel after the circuit change, and nothing here is a sign-off.
-- No mismatch was run at the crossings.
-- The bench diode was not swept at the crossings, and its latching current only at tt.
+- No mismatch was run at the crossings, and the power-up run is the only mismatch run of the shifters.
+- The bench diode was swept at the locked corners only, and its latching current only at tt.
 - The pixel-level benches (holdoff, deadtime, pixel_modes, pixel_weak and mc_channel) run at the locked corners only.

@@ -59,7 +59,7 @@ These notes record where the design left the plan and each design failure met on
 - **A slow comparator stopped the model bench with no figure.** The planted fault reference_diode_width leaves the comparators on about 40% of their current. After the 5 ns in-window RST raw is still high, STOP rises again with no photon and the channel re-arms over and over. The first parameter decks took the re-arm time from the in-window RST, found no re-arm and stopped, and the comparison first required the same onsets in both runs. Fix: every parameter comes from a 10 ns RST or from no RST, and each run's mean is taken over its own onsets, with the onsets that do not match printed. In the next whole run the fault gave 30.2% at tt (19.33 ns against the model's 13.50 ns in the strong range) and 0.22% at slow_cold, and its run at fast_hot stopped again, because B was still not re-armed when the 270 ns deck of the first two windows ended. An onset that a record cuts short now keeps its dead time to the end of the record, a lower bound, and is counted in unfinished_strong_onsets. The fault then gives 79.3% at fast_hot (sim model fast_hot on the patched copy), and in the last whole run it gave 30.2%, 0.22% and 79.3% at tt, slow_cold and fast_hot and was caught.
 - **One strong photon changes its sampling edge in the model at tt and fast_hot.** The STOP delay recovers for about 10 ns after RST falls: photons 1 to 2.5 ns after RST give 2.075 to 2.083 ns on the transistors, photons 4 to 5 ns after give 2.09 to 2.10 ns, and the strong parameter photon, 16 ns after its RST, gives 2.13 ns (sim model tt). The photon on B at 203.0 ns raises STOP 19 ps before a falling edge on the transistors and 32 ps after it in the model, so its model dead time is 5 ns longer. That one photon is most of the 2.05% at tt and the 2.14% at fast_hot. Not changed. The mean over Poisson light sees mostly settled photons, and the model keeps one STOP delay for each state of the other channel.
 - **The model bench hung in a fresh clone.** The first whole run of the model bench was made below a folder with capitals in its name. ngspice lowers the case of the path in a d_cosim sim_args, so Icarus found no sequencer image, and the decks either ran with a sequencer of no ports or hung at their start until the bench's time limit. Fix: the decks name the sequencer through a link in the run folder (sequencer.vvp), and a unit test holds it.
-- **A weak always-on device could not set the shifters without vdd.** Each shifter first had a pull-down on out_n with its gate on vddh (scratch runs of one channel with vdd at 0 and a linear vddh ramp). At 0.3 um by 20 um it drew about 5 uA with vdd up, but its own gate capacitance coupled out_n up with vddh, and every corner settled with the reset on after a 100 ns ramp, some with both output devices on and 7 mA from vddh. 0.3 um by 10 um failed only at ff, 85 C; 0.3 um by 5 um passed every ramp from 300 ns to 1 ms at five corners without mismatch, at 20 uA each with vdd up. With mismatch it failed 27 of 30 samples of a 1 ms ramp at fast_hot (signoff run bench/powerup.toml): at 85 C on fast transistors the latch decides at about 0.2 V of vddh in weak inversion, where the always-on device is weakest and the latch devices' mismatch decides. Fix: the no-supply detector described above. In the same run 27 of 30 samples still split the wrong way at 0.3 V of vddh, and the strong pull-down set every one right by 1 V (make powerup).
+- **A weak always-on device could not set the shifters without vdd.** Each shifter first had a pull-down on out_n with its gate on vddh (scratch runs of one channel with vdd at 0 and a linear vddh ramp). At 0.3 um by 20 um it drew about 5 uA with vdd up, but its own gate capacitance coupled out_n up with vddh, and every corner settled with the reset on after a 100 ns ramp, some with both output devices on and 7 mA from vddh. 0.3 um by 10 um failed only at ff, 85 C; 0.3 um by 5 um passed every ramp from 300 ns to 1 ms at five corners without mismatch, at 20 uA each with vdd up. With mismatch it failed 27 of 30 samples of a 1 ms ramp at fast_hot (signoff run bench/powerup.toml): at 85 C on fast transistors the latch decides at about 0.2 V of vddh in weak inversion, where the always-on device is weakest and the latch devices' mismatch decides. Fix: the no-supply detector described above. With it, 23 of 30 samples at fast_hot and 30 of 30 at ss_hot_low still split the wrong way at 0.3 V of vddh, and the strong pull-down set every one right by 1 V (make powerup on the final circuit, doc/corners.md).
 - **The driver's load on reset_n tipped the reset shifter.** With the trigger enable's delay stage on reset_n, reset_n carried about 30 fF of NMOS gate against nothing on reset, and a 10 us vddh ramp at ff and 85 C settled with the reset on (scratch run). Fix: the delay stage takes gate_r1, and XM18 is 4 um in place of 6 um.
 - **A slow input edge alone did not remove the shifter's dip.** Slowing the fall of in_n (XM2 at 0.15 um) cut the dip below ground to -0.04 V at fast_hot but left -0.24 V at slow_cold, where the 20 um pull-down turns off higher on its gate swing and the rest couples into a floating output (scratch runs of the schematic cycle bench). Fix: cross-coupled HV NMOS holders (XM10, XM11) keep the low side until the latch PMOS takes over. The dip is -0.03 to -0.08 V at the three corners.
 - **A photon just after RST was held by the reset device.** The reset command's release came through the slow input edge of the reset shifter, and reset_n rose 2.0 ns after RST fell at tt, so a photon 0.5 ns after RST fell drew STOP 2.93 ns after its onset at tt and 3.83 ns at slow_cold (sim rearm on the schematic, after_rst_stop_ns). Fix: XM2 is 0.25 um long in place of 0.4 um, and the driver's first reset inverter is skewed to a low threshold (XM7 0.5 um, XM8 1 um), so RST falling to the reset device off is 1.5 to 2.3 ns over the corners against 1.9 to 2.7 ns (scratch runs).
@@ -68,3 +68,6 @@ These notes record where the design left the plan and each design failure met on
 - **The first guarded drawing failed LVS for the wrong reason under the layout fault.** The via columns of the pad devices were sized from the quench PMOS's height, so on the half-width reset device of the planted fault they reached the ring and shorted pad to vss. Fix: each device's columns are sized from its own height, and the fault now fails only on the reset device's width.
 - **The longer enable PMOS widened the channel.** XM20's 4 um length made the driver's HV PMOS row 28.0 um wide against 26.3 um, and that row sets the guard ring. Fix: the row was reordered so that every NMOS partner wider than its PMOS sits beside one with room to spare.
 - **DRC on the guarded drawing.** NW.e1 (an n-well ring drawn with zero width), M1.d and M2.d (gate contacts and one-column via stacks under the minimum area), Cnt.b (end contacts of abutting ring PCells; the side PCells stop short and drawn active closes each corner) and M1.b (a notch between the keeper's source strap and a via column). The ring spacings follow the kit deck's latch-up rules LU.a to LU.d1 and NW.c1 to NW.f1.
+- **The STOP row does not hold to 2 kohm at slow_cold.** The goal was the STOP row up to a 2 kohm spreading resistance at every corner. The best figure is 3.26 ns at slow_cold with 2 kohm, the worst of 14 photons, against 2.82 ns at tt and 2.46 ns at fast_hot (make crossings), so the row holds to about 1.5 kohm at every corner. The trigger speeds the quench but not STOP: s falls once the pad passes about 1 V, before the trigger trips at about 1.2 V, so the STOP delay remains the time the avalanche takes to lift the pad through the spreading resistance plus the comparator's response at 12 uA. Only a faster comparator, which the analog current budget leaves little room for, or a lower sense threshold, which would cut the margin against the pad's ringing, would move it. Not changed.
+- **The reset device now turns on later.** The driver's second reset stage takes the reset shifter's reset, whose rising edge comes through the 0.3 um latch PMOS, so the reset device turns on about 1 ns later after RST and the re-arm is 2.87 ns at tt and 3.38 ns at slow_cold, against 1.82 and 2.13 ns before the trigger. In exchange it lets go 0.35 to 0.53 ns after RST falls, against 1.3 to 1.5 ns (scratch runs of the schematic cycle bench), so a photon 0.5 ns after RST draws STOP 2.62 ns after its onset at slow_cold, where it took more than 5 ns and pixel_modes at slow_cold missed 16 photons (sim rearm and sim pixel_modes slow_cold, extracted). Both ends could be fast only with a stronger latch in the shifters, whose pull-downs must stay ten times the latch PMOS.
+- **The latch sides that in_d releases still dip below vss.** quench_n and reset fall to -0.34 to -0.43 V at fast_hot as the gate of their 20 um pull-down falls, which puts 4.03 V across the latch PMOS (make crossings, hv_stress). A slow fall of in_d, as in_slow for the other side, would remove it but would slow reset's rise, which now turns the reset device on. Left open, and stated in the datasheet's HV stress.
