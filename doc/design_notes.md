@@ -71,3 +71,5 @@ These notes record where the design left the plan and each design failure met on
 - **The STOP row does not hold to 2 kohm at slow_cold.** The goal was the STOP row up to a 2 kohm spreading resistance at every corner. The best figure is 3.26 ns at slow_cold with 2 kohm, the worst of 14 photons, against 2.82 ns at tt and 2.46 ns at fast_hot (make crossings), so the row holds to about 1.5 kohm at every corner. The trigger speeds the quench but not STOP: s falls once the pad passes about 1 V, before the trigger trips at about 1.2 V, so the STOP delay remains the time the avalanche takes to lift the pad through the spreading resistance plus the comparator's response at 12 uA. Only a faster comparator, which the analog current budget leaves little room for, or a lower sense threshold, which would cut the margin against the pad's ringing, would move it. Not changed.
 - **The reset device now turns on later.** The driver's second reset stage takes the reset shifter's reset, whose rising edge comes through the 0.3 um latch PMOS, so the reset device turns on about 1 ns later after RST and the re-arm is 2.87 ns at tt and 3.38 ns at slow_cold, against 1.82 and 2.13 ns before the trigger. In exchange it lets go 0.35 to 0.53 ns after RST falls, against 1.3 to 1.5 ns (scratch runs of the schematic cycle bench), so a photon 0.5 ns after RST draws STOP 2.62 ns after its onset at slow_cold, where it took more than 5 ns and pixel_modes at slow_cold missed 16 photons (sim rearm and sim pixel_modes slow_cold, extracted). Both ends could be fast only with a stronger latch in the shifters, whose pull-downs must stay ten times the latch PMOS.
 - **The latch sides that in_d releases still dip below vss.** quench_n and reset fall to -0.34 to -0.43 V at fast_hot as the gate of their 20 um pull-down falls, which puts 4.03 V across the latch PMOS (make crossings, hv_stress). A slow fall of in_d, as in_slow for the other side, would remove it but would slow reset's rise, which now turns the reset device on. Left open, and stated in the datasheet's HV stress.
+- **The second photons of the dead-time bench stopped firing.** Each of its second photons came 9 ns after the first, which on the earlier channel put half of them inside the in-window RST on a diode the reset device had already pulled down. With the reset device turning on about 1 ns later, every one of them arrived before D left vddh, and the bench diode, which fires only with more than 0.1 V of excess bias, did nothing: 32 of 40 photons gave a dead time at tt (sim deadtime tt), and the bench no longer covered a photon during RST. Fix: the second photon now comes about 1 ns before the first photon's RST falls, 14.5 ns or 12 ns after the first by clock phase (bench/deadtime.spice says why), and all 40 photons give a dead time at tt and at slow_cold, worst 14.67 and 15.26 ns (sim deadtime tt and slow_cold).
+- **CI stopped three long benches at their 30-minute time-out.** The fresh-clone `bash .ci/run` of the final circuit failed after 69 min 35 s: deadtime, pixel_weak and pixel_modes gave no value at any corner. Alone, deadtime at tt takes 15 min 0 s on the final channel against 12 min 19 s on the channel before the quench trigger (sim deadtime tt on both trees), and the two long records run as nine pieces side by side beside the model's fifteen simulations, so at the start of the run each core carries about four simulations. Fix: the long benches (pixel_weak, pixel_modes, deadtime, holdoff, startup) have 60 minutes in signoff/apagate.toml. The time-out guards a hung run and judges no figure. The time steps are set by the bond wire: after each RST falls and after each avalanche the 1 nH wire rings with the pad and diode capacitance at about 9.5 GHz and 3 mV, decaying over about 10 ns, and the integrator follows it with 4 ps steps (a 300 ns scratch run of the dead-time deck: 2,000 of its 32,000 time points in the 10 ns after one RST falls). A looser charge tolerance (chgtol 1e-12) ran the same 300 ns four times faster but moved the re-arm by 60 ps and the RST edge itself by 30 ps, so the simulator settings stay as they are.
