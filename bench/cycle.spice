@@ -66,13 +66,16 @@ print rearm_ns
 
 * CHARGE
 * Each current is integrated from 1 ns before the onset to 40 ns after RST rises, less its idle
-* level averaged over 25 ns before the photon. Both sources deliver current as a negative i().
+* level averaged over the last 25 ns of the record, 45 ns after the re-arm. The 25 ns before the
+* photon do not serve: after the first RST falls at 20 ns the trigger enable's MIM is still
+* charging from vddh, and vddh's current there is 14 to 35 uA against 12 uA idle at tt.
+* Both sources deliver current as a negative i().
 let event_start = onset_at - 1n
 let event_end = reset_at + 40n
 let event_length = event_end - event_start
-meas tran hv_idle avg i(vddh) from=24n to=49n
+meas tran hv_idle avg i(vddh) from=175n to=200n
 meas tran hv_total integ i(vddh) from=$&event_start to=$&event_end
-meas tran cathode_idle avg i(v.xapd_a.vcathode) from=24n to=49n
+meas tran cathode_idle avg i(v.xapd_a.vcathode) from=175n to=200n
 meas tran cathode_total integ i(v.xapd_a.vcathode) from=$&event_start to=$&event_end
 let hv_charge_pc = -(hv_total - hv_idle * event_length) * 1e12
 let cathode_charge_pc = -(cathode_total - cathode_idle * event_length) * 1e12

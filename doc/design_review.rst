@@ -169,9 +169,13 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
        strong range, in two decks, and 820 ns of weak range a corner, and the bench's minutes are
        set. The fault on
        a model figure reruns the model bench at every corner, and the other faults aim at short
-       benches (startup, seq_bench, and the drawn channel's own checks). The last fresh-clone CI
-       run took 28 min 50 s on 8 cores.
-     - CI wall time printed by .ci/run
+       benches (startup, seq_bench, and the drawn channel's own checks). The fresh-clone CI run
+       before the quench trigger took 28 min 50 s on 8 cores. With the trigger, the guarded
+       drawing and the added photons it takes 37 min 39 s, over the aim, and stands in
+       signoff/pending (doc/design_notes.md gives the cause); the long benches have 60 minutes,
+       since three of them were stopped at 30 minutes when the run shared each core among
+       about four simulations.
+     - CI wall time printed by .ci/run; signoff/pending
    * - R22
      - The quench level shifter's output dips to -0.36 V for about 0.3 ns at fast_hot.
      - low

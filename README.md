@@ -13,43 +13,54 @@ apagate is a photon-counting pixel front end, delivered as hard IP, for a solar-
 
 ## Results
 
-The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixel simulates it extracted, with capacitance only. The bias block, the ladder and the bench logic stay schematics with estimated wire loads. The real-number model of the pixel (doc/model.md) takes its timing from short decks of that netlist at each corner, and the sequencer RTL runs unchanged around it. Each figure names the run that made it: "signoff run" is the whole `signoff run signoff/apagate.toml`, "channel run" is `signoff run signoff/apagate_channel.toml`, "sim BENCH CORNER" is `signoff sim signoff/apagate.toml BENCH --corner CORNER`, "crossings" is `make crossings` (doc/corners.md) and "detection" is `make detection` (doc/detection.md). The datasheet is doc/datasheet.md.
+The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixel simulates it extracted, with capacitance only. The bias block, the ladder and the bench logic stay schematics with estimated wire loads. The real-number model of the pixel (doc/model.md) takes its timing from short decks of that netlist at each corner, and the sequencer RTL runs unchanged around it. Each figure names the run that made it: "signoff run" is the whole `signoff run signoff/apagate.toml`, "channel run" is `signoff run signoff/apagate_channel.toml`, "make quench" and "make offrow" are the targets that CI runs before the sign-off, "sim BENCH CORNER" is `signoff sim signoff/apagate.toml BENCH --corner CORNER`, "crossings" is `make crossings` (doc/corners.md), "powerup" is `make powerup` (doc/corners.md) and "detection" is `make detection` (doc/detection.md). The datasheet is doc/datasheet.md.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Avalanche to STOP (ns) | at most 3 | 2.14 | 2.54 | 1.83 | extracted channel |
-| Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 66.0 to 75.5 | 65.7 to 75.2 | 65.7 to 75.2 | extracted channel, sequencer co-simulated |
-| RST to diode re-armed and STOP low (ns) | at most 10 | 1.82 | 2.13 | 1.70 | extracted channel |
-| Dead time, strong range, worst photon (ns) | at most 20 | 15.9 | 16.2 | 15.7 | extracted channel, sequencer co-simulated |
+| Avalanche to STOP, worst of 14 photons (ns) | at most 3 | 2.32 | 2.70 | 2.02 | extracted channel |
+| Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 65.5 to 75.0 | 65.7 to 75.2 | 65.7 to 75.2 | extracted channel, sequencer co-simulated |
+| RST to re-armed: D within 150 mV of 0 V and the comparator low, held 5 ns (ns) | at most 10 | 2.87 | 3.38 | 2.67 | extracted channel |
+| Photon 0.5 ns after RST falls, onset to STOP (ns) | | 2.08 | 2.62 | 1.76 | extracted channel |
+| Dead time, strong range, worst of 40 photons (ns) | at most 20 | 14.67 | 15.26 | 14.43 | extracted channel, sequencer co-simulated |
 | Missed and extra photons, weak, strong and weak again | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | extracted channel |
-| Both channels armed and detecting after start-up, either supply order | armed | armed | armed | armed | extracted channel |
-| Comparator tail Vds at the trip point (mV) | | 364 | 221 | 511 | extracted channel |
-| Smallest bias branch against its nominal current | 0.5 to 2 | 1.00 | 0.81 | 1.00 | schematic bias block |
-| Model against transistors, error of the mean dead time, larger of the two ranges (%) | at most 5 | 2.06 | 0.06 | 2.14 | model and extracted channel, sequencer RTL |
-| Mean dead time, strong range, transistors and model (ns) | | 12.00 and 12.25 | 12.89 and 12.88 | 11.60 and 11.84 | same runs |
-| Mean dead time, weak range, transistors and model (ns) | | 74.25 and 74.25 | 74.64 and 74.63 | 74.09 and 74.09 | same runs |
-| Detection, weak range at 1 Mcps Poisson (%) | at least 90 | 99.69 | 99.69 | 99.70 | model, 12,000 photons |
-| Detection, strong range at 5 Mcps Poisson (%) | at least 90, stretch 95 | 95.14 | 94.85 | 95.26 | model, 12,000 photons |
+| Both channels armed and detecting after start-up, either supply order, and after vddh ramps with vdd at 0 | armed | armed | armed | armed | extracted channel |
+| Peak vddh current while vddh ramps over 1 us with vdd at 0 (uA) | at most 1000 (bench bound) | 435 | 599 | 636 | extracted channel |
+| vddh current after that ramp, vdd still at 0 (uA) | at most 20 (bench bound) | 0.006 | 0.005 | 0.010 | extracted channel |
+| Quench: onset to D within 150 mV of vddh, through the trigger (ns) | at most 2.3 (project row) | 1.54 | 1.60 | 1.47 | extracted channel |
+| Charge of one avalanche from the cathode (pC) | at most 3.2 (project row) | 2.48 | 2.66 | 2.37 | extracted channel |
+| Comparator tail Vds at the trip point (mV) | | 363 | 221 | 509 | extracted channel |
+| Smallest bias branch against its nominal current | 0.5 to 2 | 1.00 | 0.77 | 1.00 | schematic bias block |
+| Model against transistors, error of the mean dead time, larger of the two ranges (%) | at most 5 | 0.01 | 0.03 | 0.02 | model and extracted channel, sequencer RTL |
+| Mean dead time, strong range, transistors and model (ns) | | 13.04 and 13.04 | 14.12 and 14.12 | 12.55 and 12.56 | same runs |
+| Mean dead time, weak range, transistors and model (ns) | | 75.30 and 75.29 | 75.88 and 75.87 | 75.05 and 75.06 | same runs |
+| Detection, weak range at 1 Mcps Poisson (%) | at least 90 | 99.69 | 99.68 | 99.69 | model, 12,000 photons |
+| Detection, strong range at 5 Mcps Poisson (%) | at least 90, stretch 95 | 94.83 | 94.52 | 94.97 | model, 12,000 photons |
 
 | Row | Limit | Result | Condition and run |
 |---|---|---|---|
-| Comparator threshold offset sigma (mV) | at most 12 | 7.09 | comparator leaf schematic, tt, 1.08 V, -20 C, 30 fixed-seed samples, signoff run |
-| Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.07 | extracted channel, tt, 1.08 V, -20 C, 30 samples, signoff run |
-| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 54.78 | extracted channel, tt, 20 us Poisson, 24 photons, signoff run |
+| Comparator threshold offset sigma (mV) | at most 12 | 7.31 | comparator leaf schematic, tt, 1.08 V, -20 C, 30 fixed-seed samples, signoff run |
+| Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.09 | extracted channel, tt, 1.08 V, -20 C, 30 samples, signoff run |
+| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 54.93 | extracted channel, tt, 20 us Poisson, 24 photons, signoff run |
 | Missed and extra photons, weak range at 1 Mcps | 0 and 0 | 0 and 0 | same run |
-| HV current, same run (uA, reported only) | | 2.16 | same run |
-| Level shifter delay, rising and falling (ns) | | 0.77 and 0.22 | slow_cold, leaf schematics, sim level_shifter (make offrow) |
-| Driver alone, RST to diode within 150 mV (ns) | | 1.89 | slow_cold, leaf schematics, sim driver (make offrow) |
+| HV current, same run (uA, reported only) | | 17.78 | same run |
+| Quench trigger's trip voltage on the pad (V) | | 1.23, 1.25, 1.21 | tt, slow_cold, fast_hot, extracted channel, make quench |
+| Level shifter delay, rising and falling (ns) | | 1.03 and 0.22 | slow_cold, leaf schematics, make offrow |
+| Driver alone, RST to diode within 150 mV, and q to D within 150 mV of vddh (ns) | | 2.49 and 2.52 | slow_cold, leaf schematics, make offrow |
 | Drawn channel: DRC errors, LVS | 0, match | 0, match | channel run |
-| Drawn channel: avalanche to STOP (ns) | at most 3 | 2.14, 2.54, 1.83 | tt, slow_cold, fast_hot, channel run |
-| Drawn channel area (um2) | | 2146 (32.4 by 66.2 um) | channel run |
-| Worst avalanche to STOP over the six crossings (ns) | at most 3 | 2.68 | ss, 1.08 V, 85 C, crossings |
-| Driver quench with no avalanche, worst crossing (ns) | within the 5 ns that the strong range leaves | 4.01 | ss, 1.08 V, 85 C, driver leaf schematic, crossings |
+| Drawn channel: avalanche to STOP, worst of 14 photons (ns) | at most 3 | 2.32, 2.70, 2.02 | tt, slow_cold, fast_hot, channel run |
+| Drawn channel area (um2) | | 3230 (33.2 by 97.3 um) | channel run |
+| Worst avalanche to STOP over the six crossings (ns) | at most 3 | 2.86 | ss, 1.08 V, 85 C, crossings |
+| Driver quench with no avalanche, worst crossing (ns) | within the 5 ns that the strong range leaves | 3.06 | ss, 1.08 V, 85 C, driver leaf schematic, crossings |
+| Range of the bench diode's spreading resistance over which the STOP row holds at every corner (kohm) | | 0.5 to about 1.5 (misses at 2 kohm at slow_cold, 3.26 ns) | crossings |
+| Peak HV device voltage, any of Vgs, Vgd, Vds (V) | kit model card: 3.3 Vds, 3.0 in its safe-operating-area check | 3.64, 3.19, 4.03 | tt, slow_cold, fast_hot, extracted channel, crossings |
+| Shifters set quench on and reset off by 1 V of a 1 ms vddh ramp with vdd at 0 | every sample | 30 of 30 and 30 of 30 | fast_hot and ss_hot_low, 30 mismatch samples each, schematics, powerup |
 | Sequencer bench around the pixel model, failures | 0 | 0 of 398 checks | RTL and model with the tt parameters, signoff run |
 | Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
 | Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The first table and the figures marked "signoff run" come from the whole sign-off run that `bash .ci/run` made in a fresh clone, which ended SIGNOFF PASS for both configurations: all 20 rows met, the stretch row printed, every planted fault caught, 28 min 50 s of CI wall time on 8 cores. The run before it gave the same figures. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers photons during the half-cycle in-window RST. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown). The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run`, which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 37 min 39 s of wall time on 8 cores, over the specification's 30-minute aim; signoff/pending carries that miss and doc/design_notes.md its cause. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers a sweep of photon phases and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. The stop delay is the worst of 7 photons a channel, among them photons on one channel at the other's quench and at its re-arm. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+
+The strong range's stretch figure of 95% is missed at every corner. The reset device turns on about 1 ns later than in the pixel before the quench trigger, because the driver's second reset stage takes the reset shifter's slower output, and the longer re-arm moves the mean strong dead time from 11.6 to 12.9 ns to 12.6 to 14.1 ns (doc/design_notes.md). The required 90% holds with more than 4 points to spare.
 
 ## Planted faults
 
@@ -61,6 +72,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the project, 
 | reference_diode_width | the bias reference diode drawn 5 um wide in place of 2 um, so the comparators run on about 40% of their current | model_dead_time row |
 | holdoff_load_one_low | the sequencer's hold-off counter loaded one count low | seq_bench row |
 | reset_device_finger_width | the driver's reset device drawn at its finger width | LVS of the drawn channel (signoff/apagate_channel.toml) |
+| trigger_enable_phase | the quench trigger's enable device XM19 drawn with its gate on gate_r1, the wrong phase of the reset chain, in place of settled, so the trigger never fires | quench_time row (the drawn channel re-extracted) |
 
 ## Commands
 
@@ -80,9 +92,13 @@ The quench trigger at tt, slow_cold and fast_hot, from the cycle bench on the ex
 
 The drawn channel, written to build/layout/apagate_channel.gds by one KLayout script (`make layout`, run with $PYTHON_EXE), and its picture in doc/apagate_channel_layout.png, made from that GDS by `$PYTHON_EXE layout/render.py`.
 
-The corner crossings, the bench diode sweep and the HV stress runs, outside CI (83 runs, 36 minutes one at a time on a shared machine, three at a time by default), with their table in build/crossings/table.md and the notes in doc/corners.md:
+The corner crossings, the bench diode sweep (spreading resistance 0.5 to 3 kohm at the three corners, latching current 50 to 200 uA at tt) and the HV stress runs, outside CI (83 runs, 16 min 53 s of wall time with `CROSSING_JOBS=6` on a shared machine, three at a time by default), with their table in build/crossings/table.md and the notes in doc/corners.md:
 
     make crossings
+
+The power-up run without vdd, outside CI: vddh ramped over 1 ms with vdd at 0, at fast_hot and at ss, 3.0 V, 85 C, with 30 mismatch samples of the whole pixel each (`signoff run bench/powerup.toml -j 2`, 25 min 56 s of wall time beside the crossings run), with its notes in doc/corners.md:
+
+    make powerup
 
 The model bench at one corner, which runs the parameter decks and the two transistor records, compares the model with them and prints the detection ratios (about 2.5 minutes, five simulations at once):
 

@@ -68,7 +68,7 @@ STOP is the worst of the 14 photons of sim stop, with photons at the other chann
 | 2 kohm | 2.82 / 3.26 / 2.46 | 2.20 / 2.34 / 2.07 | 1.98 / 2.28 / 1.80 | 2.06 / 2.21 / 1.96 |
 | 3 kohm | 3.30 / 3.79 / 2.88 | 2.79 / 3.00 / 2.61 | 2.52 / 2.83 / 2.31 | 1.87 / 2.00 / 1.76 |
 
-The re-arm does not move with the diode (2.87, 3.38 and 2.67 ns at tt, slow_cold and fast_hot at every resistance). The latching current at tt hardly matters: from 50 to 200 uA the avalanche ends at 1.38 to 1.32 ns and the quench and charge move by 2 ps and 3 fC, because the active quench now ends the avalanche.
+After this run the cycle bench takes its idle current from the end of its record rather than the 25 ns before the photon (doc/design_notes.md); that moves the cathode charge by less than 0.01 pC and the HV charge, which this table does not give, by about 1.2 pC. The re-arm does not move with the diode (2.87, 3.38 and 2.67 ns at tt, slow_cold and fast_hot at every resistance). The latching current at tt hardly matters: from 50 to 200 uA the avalanche ends at 1.38 to 1.32 ns and the quench and charge move by 2 ps and 3 fC, because the active quench now ends the avalanche.
 
 ### HV stress
 

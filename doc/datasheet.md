@@ -24,7 +24,7 @@ The pixel has two light ranges. In the weak range both channels are armed and ea
    stop_a, stop_b, strong_range, holdoff[3:0], rst_n
 ```
 
-Each channel contains an sg13_hv quench-and-reset driver on D, an sg13_hv cascode sense stage, a continuous-time NMOS-input comparator with a gain stage and hysteresis, the quench logic, and two cross-coupled level shifters for the quench and reset commands. The bias mirror and the threshold ladder are shared by both channels.
+Each channel contains an sg13_hv quench-and-reset driver on D with a direct quench trigger from the pad, an sg13_hv cascode sense stage, a continuous-time NMOS-input comparator with a gain stage and hysteresis, the quench logic, and two cross-coupled level shifters for the quench and reset commands. The bias mirror and the threshold ladder are shared by both channels.
 
 ## Pins
 
@@ -79,29 +79,66 @@ Typical is the tt figure. Minimum and maximum are the extremes over the three co
 - signoff run: the whole `signoff run signoff/apagate.toml`, from the fresh-clone CI run recorded in the README.
 - channel run: `signoff run signoff/apagate_channel.toml`.
 - sim BENCH: `signoff sim signoff/apagate.toml BENCH --corner CORNER`, once at each corner named.
-- crossings: `make crossings`, described in the Corner crossings note.
+- make quench and make offrow: the targets that CI runs before the sign-off, in the same fresh-clone CI run; make quench runs sim cycle at the three corners, make offrow the level shifter and driver benches at slow_cold.
+- crossings: `make crossings`, described in the Corner crossings note (doc/corners.md).
+- powerup: `make powerup`, described in the same note.
 
 | Parameter | Min | Typ | Max | Unit | Specification limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Avalanche onset to STOP | 1.83 (fast_hot) | 2.14 | 2.54 (slow_cold) | ns | at most 3 | extracted | signoff run, channel run |
-| RST to re-armed (D within 150 mV of 0 V and STOP low) | 1.70 (fast_hot) | 1.82 | 2.13 (slow_cold) | ns | at most 10 | extracted | signoff run |
-| Quench, onset to D within 150 mV of vddh | 3.79 (fast_hot) | 4.20 | 4.54 (slow_cold) | ns | | extracted | sim cycle |
-| Avalanche length, onset to a current below 100 uA | 3.25 (fast_hot) | 3.83 | 4.72 (slow_cold) | ns | | extracted, bench diode | sim cycle |
-| Charge from vddh per avalanche | 1.04 (slow_cold) | 1.79 | 2.55 (fast_hot) | pC | | extracted | sim cycle |
-| Charge from the APD cathode per avalanche | 4.08 (fast_hot) | 4.25 | 4.42 (slow_cold) | pC | | extracted, bench diode | sim cycle |
+| Avalanche onset to STOP, worst of 14 photons | 2.02 (fast_hot) | 2.32 | 2.70 (slow_cold) | ns | at most 3 | extracted | signoff run, channel run |
+| RST to re-armed (D within 150 mV of 0 V and the comparator's output low, held 5 ns) | 2.67 (fast_hot) | 2.87 | 3.38 (slow_cold) | ns | at most 10 | extracted | signoff run |
+| Photon 0.5 ns after RST falls, onset to STOP | 1.76 (fast_hot) | 2.08 | 2.62 (slow_cold) | ns | | extracted | signoff run |
+| Quench, onset to D within 150 mV of vddh | 1.47 (fast_hot) | 1.54 | 1.60 (slow_cold) | ns | project row: at most 2.3 | extracted | signoff run, make quench |
+| Avalanche length, onset to a current below 100 uA | 1.22 (fast_hot) | 1.36 | 1.69 (slow_cold) | ns | | extracted, bench diode | make quench |
+| Quench trigger's trip voltage on the pad | 1.21 (fast_hot) | 1.23 | 1.25 (slow_cold) | V | | extracted | make quench |
+| Charge from vddh per cycle, onset to 40 ns after the re-arm's RST | 3.80 (slow_cold) | 4.78 | 5.74 (fast_hot) | pC | | extracted | make quench |
+| Charge from the APD cathode per avalanche | 2.38 (fast_hot) | 2.49 | 2.67 (slow_cold) | pC | project row: at most 3.2 (its quench bench gives 2.37 to 2.66, signoff run) | extracted, bench diode | make quench |
 | Comparator falling trip below vth | 19.95 (slow_cold) | 20.65 | 23.05 (fast_hot) | mV | | comparator, bias and ladder schematics | sim noise |
 | Comparator input-referred noise, 1 kHz to 1 GHz | 0.75 (slow_cold) | 0.89 | 1.06 (fast_hot) | mV rms | | comparator, bias and ladder schematics | sim noise |
 | Comparator input-referred noise density at 100 MHz | 19.8 (slow_cold) | 23.3 | 27.6 (fast_hot) | nV/√Hz | | comparator, bias and ladder schematics | sim noise |
-| Comparator threshold offset sigma, 30 fixed-seed samples at tt, 1.08 V, -20 C | | 7.09 | | mV | at most 12 | comparator schematic | signoff run |
-| Detection and re-arm in 30 fixed-seed mismatch samples at tt, 1.08 V, -20 C, worst figure of merit | 2.07 | | | | at least 1 | extracted | signoff run |
-| Level shifter delay at slow_cold, rising and falling | | | 0.77 and 0.22 | ns | | level shifter schematic | sim level_shifter |
-| Driver alone at slow_cold, RST to D within 150 mV of 0 V | | | 1.89 | ns | | driver and level shifter schematics | sim driver |
+| Comparator threshold offset sigma, 30 fixed-seed samples at tt, 1.08 V, -20 C | | 7.31 | | mV | at most 12 | comparator schematic | signoff run |
+| Detection and re-arm in 30 fixed-seed mismatch samples at tt, 1.08 V, -20 C, worst figure of merit | 2.09 | | | | at least 1 | extracted | signoff run |
+| Level shifter delay at slow_cold, rising and falling | | | 1.03 and 0.22 | ns | | level shifter schematic | make offrow |
+| Driver alone at slow_cold, RST to D within 150 mV of 0 V, and q to D within 150 mV of vddh | | | 2.49 and 2.52 | ns | | driver and level shifter schematics | make offrow |
 
-The noise figures are estimates from .noise, as the Comparator noise section explains. The sim cycle and sim noise runs were made once at each corner in the work tree and are not part of a sign-off run.
+The noise figures are estimates from .noise, as the Comparator noise section explains. The sim noise runs were made once at each corner in the work tree before the quench trigger was added, which left the comparator, the bias block and the ladder as they were; they are not part of a sign-off run. The make quench and make offrow figures are printed by CI but judged by no row.
 
-We also ran each block's shortest bench at six crossings of process, supply, temperature and passives outside the locked corners. The worst avalanche to STOP there is 2.68 ns on the extracted channel, and the driver's quench with no avalanche takes 4.01 ns on the driver schematic, both at ss, 1.08 V and 85 C (crossings).
+We also ran each block's shortest bench at six crossings of process, supply, temperature and passives outside the locked corners. The worst avalanche to STOP there is 2.86 ns on the extracted channel, and the driver's quench with no avalanche takes 3.06 ns on the driver schematic, both at ss, 1.08 V and 85 C (crossings).
 
-Both channels are armed and detect a photon after the supplies ramp in either order and the sequencer leaves reset, at all three corners (signoff run, extracted). No photon was missed and no extra STOP was seen over a run of weak, strong and weak light with light across both range changes, at any corner (signoff run, extracted, sequencer co-simulated).
+Both channels are armed and detect a photon after the supplies ramp in either order and the sequencer leaves reset, and after vddh ramps over 1 us with vdd at 0, at all three corners (signoff run, extracted). No photon was missed and no extra STOP was seen over a run of weak, strong and weak light with light across both range changes, at any corner (signoff run, extracted, sequencer co-simulated).
+
+## Quench trigger
+
+Each driver quenches the diode by itself as soon as the pad rises. The trigger, an HV NMOS with its gate on the pad (6 um), pulls the gate of the driver's first HV stage low once the pad passes its trip voltage, so the 40 um quench PMOS turns on through two HV stages without waiting for the comparator, the quench logic and the shifter. The comparator's path then holds the quench through q and the quench shifter, as before. Two series HV NMOS disable the trigger: one gated by reset_n, off from RST's rise, and one gated by settled, which a 0.3 um by 4 um PMOS charges into a MIM capacitor after RST falls, so the trigger never fights the reset device or the ringing after the re-arm. A photon in that window, like a photon during RST, is quenched through the comparator, and every row holds for it.
+
+| Parameter | tt | slow_cold | fast_hot | Goal | Run |
+|---|---|---|---|---|---|
+| Onset to D within 150 mV of vddh | 1.54 | 1.60 | 1.47 | ns: at most 1.8 at tt and 2.3 at slow_cold | make quench |
+| Onset to the avalanche below 100 uA | 1.36 | 1.69 | 1.22 | ns: the same | make quench |
+| Charge from the cathode per avalanche | 2.49 | 2.67 | 2.38 | pC: at most 2.8 at tt and 3.2 at slow_cold | make quench |
+| Trip voltage on the pad | 1.23 | 1.25 | 1.21 | V | make quench |
+
+Every goal is met. Before the trigger, D reached vddh 3.8 to 4.5 ns after onset and the cathode gave 4.1 to 4.4 pC, after the bench avalanche had ended by itself. The project's rows quench_time (at most 2.3 ns) and quench_charge (at most 3.2 pC) hold the slow_cold goals at every corner, so a dead trigger fails CI; the planted fault trigger_enable_phase, the enable taken from the wrong phase of the reset chain, is caught by quench_time.
+
+### Bench diode range
+
+The bench diode's 1 kohm spreading resistance and 100 uA latching current are the bench's assumptions, not the specification's, and the STOP delay depends on the first. The STOP row holds from 0.5 kohm to about 1.5 kohm at every corner: at 2 kohm it gives 2.82, 3.26 and 2.46 ns at tt, slow_cold and fast_hot, and at 3 kohm 3.30, 3.79 and 2.88 ns (crossings). The quench goals hold from 0.5 to about 1.5 kohm, except the charge goals at 0.5 kohm (3.01 pC at tt, 3.25 pC at slow_cold), where the stronger avalanche delivers more before the quench. The latching current from 50 to 200 uA moves the avalanche's end by 60 ps at tt. A diode with more than about 1.5 kohm of series resistance needs the STOP row checked again.
+
+### HV stress
+
+vddh reaches 3.6 V at fast_hot, and every HV device that blocks vddh sees it. The kit's SG13G2 HV MOS model cards give 3.3 V as the maximum drain-source voltage and 3.0 V for |Vgs|, |Vgd| and |Vds| in their safe-operating-area check. The peaks over the pixel's 142 HV devices are these (crossings, sim hv_stress on the extracted channel):
+
+| Corner | vddh (V) | Peak Vgs, Vgd, Vds (V) | Pad, lowest and highest (V) | Quench shifter output, lowest (V) |
+|---|---|---|---|---|
+| tt | 3.3 | 3.64, 3.54, 3.64 | -0.030, 3.345 | -0.043 |
+| slow_cold | 3.0 | 3.19, 3.12, 3.19 | -0.024, 3.038 | -0.038 |
+| fast_hot | 3.6 | 4.03, 3.93, 4.03 | -0.035, 3.652 | -0.056 |
+
+So the pixel stresses its HV devices beyond the kit's stated figures: at fast_hot 134 of the 142 devices exceed 3.3 V, and at tt 134 exceed 3.0 V. This is a stress of the specification's 3.6 V supply, not a margin, and no lifetime check was run. The worst is 4.03 V across the level shifters' latch PMOS, whose released side still dips 0.34 to 0.43 V below vss at fast_hot, then 3.94 V across the driver's second reset stage. The quench command itself, the quench shifter's output, dipped to -0.36 V before and now stays within 56 mV of vss.
+
+### Power-up without vdd
+
+While vdd is absent each level shifter's no-supply detector pulls its output to the safe side, so the quench is on and the reset device off whatever vddh does, and the supplies may come up in either order. The start-up row ramps vddh over 1 us with vdd at 0 at each corner: both pads stay within 150 mV of vddh, the vddh current peaks at 435, 599 and 636 uA at tt, slow_cold and fast_hot during the ramp and is 4.6 to 10.0 nA after it (signoff run). `make powerup` ramps vddh over 1 ms at fast_hot and at ss, 3.0 V, 85 C with 30 mismatch samples each: every sample is set right by the time vddh passes 1 V, and the vddh current is 0.7 to 4.4 nA after the ramp and at most 11.3 uA during it (powerup, doc/corners.md). At 0.3 V of vddh most latches still lean the wrong way (23 of 30 samples at fast_hot and 30 of 30 at the other corner), and the no-supply pull-down sets every one by 1 V. Ramps from 1 us to 1 ms were simulated; a faster vddh ramp was not.
 
 ## Detection
 
@@ -109,18 +146,18 @@ The detection ratio is taken on the real-number model of the pixel (doc/model.md
 
 | Parameter | tt | slow_cold | fast_hot | Unit | Specification limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Detection, weak range at 1 Mcps | 99.69 (99.58 to 99.78) | 99.69 (99.58 to 99.78) | 99.70 (99.59 to 99.78) | % | at least 90 | model | signoff run |
-| Detection, strong range at 5 Mcps | 95.14 (94.74 to 95.51) | 94.85 (94.44 to 95.23) | 95.26 (94.86 to 95.62) | % | at least 90, stretch 95 | model | signoff run |
-| Mean dead time, strong range, transistors | 12.00 | 12.89 | 11.60 | ns | | extracted, sequencer co-simulated | signoff run |
-| Mean dead time, strong range, model | 12.25 | 12.88 | 11.84 | ns | | model | signoff run |
-| Mean dead time, weak range, transistors and model | 74.25, 74.25 | 74.64, 74.63 | 74.09, 74.09 | ns | | extracted and model | signoff run |
-| Model against transistors, larger error of the two means | 2.06 | 0.06 | 2.14 | % | at most 5 | model and extracted | signoff run |
+| Detection, weak range at 1 Mcps | 99.69 (99.58 to 99.78) | 99.68 (99.57 to 99.77) | 99.69 (99.58 to 99.78) | % | at least 90 | model | signoff run |
+| Detection, strong range at 5 Mcps | 94.83 (94.41 to 95.21) | 94.52 (94.09 to 94.91) | 94.97 (94.56 to 95.34) | % | at least 90, stretch 95 | model | signoff run |
+| Mean dead time, strong range, transistors | 13.04 | 14.12 | 12.55 | ns | | extracted, sequencer co-simulated | signoff run |
+| Mean dead time, strong range, model | 13.04 | 14.12 | 12.56 | ns | | model | signoff run |
+| Mean dead time, weak range, transistors and model | 75.30, 75.29 | 75.88, 75.87 | 75.05, 75.06 | ns | | extracted and model | signoff run |
+| Model against transistors, larger error of the two means | 0.01 | 0.03 | 0.02 | % | at most 5 | model and extracted | signoff run |
 
-The 95% Wilson interval is given in brackets. The stretch figure of 95% in the strong range is met at tt and fast_hot and missed by 0.15 points at slow_cold, where the mean dead time is longest. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
+The 95% Wilson interval is given in brackets. The stretch figure of 95% in the strong range is missed at every corner, by 0.03 to 0.48 points. The reset device turns on about 1 ns later than in the pixel before the quench trigger, which lengthens the mean strong dead time by 0.95 to 1.23 ns; before the trigger the figures were 95.14, 94.85 and 95.26%. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
 
 ![Detection ratio against photon rate on the model, both ranges, three corners](detection.png)
 
-The curve comes from `make detection`, which sweeps the rate from 0.1 to 20 Mcps with 12,000 photons a point (doc/detection.md, plotted by doc/plots/detection.gp). Each point has its own seed, so the sweep's points at 1 and 5 Mcps differ from the rows above by the spread of the light itself. At 5 Mcps in the strong range the sweep gives 94.33% at tt (seed 105), and eight seeds at tt, the row's seed among them, gave 94.33 to 95.14% with a mean of 94.69% (a scratch run of the model with model/apagate_pixel_tt.params), so the stretch figure of 95% is not held as met. Above about 10 Mcps the strong range detects more than the weak range, because its in-window re-arm takes about 12 ns against the weak range's hold-off of about 75 ns.
+The curve comes from `make detection`, which sweeps the rate from 0.1 to 20 Mcps with 12,000 photons a point on model parameters taken from the extracted pixel at each corner (doc/detection.md, plotted by doc/plots/detection.gp; 11 min 13 s on 8 cores). Each point has its own seed, so the sweep's points at 1 and 5 Mcps differ from the rows above by the spread of the light itself. At 5 Mcps in the strong range the sweep gives 93.95% at tt (seed 105) against the row's 94.83%. Eight seeds at tt gave 94.33 to 95.14% on the model parameters before the quench trigger (a scratch run), and that spread was not taken again. At 10 Mcps and above the strong range detects more than the weak range, because its in-window re-arm takes about 13 ns against the weak range's hold-off of about 75 ns.
 
 ## Timing
 
@@ -136,7 +173,7 @@ The hold-off code is the input holdoff[3:0]. The RTL reads it directly and holds
 |---|---|---|
 | 0, 1 | as code 2 | |
 | 2 | 15 to 25 | rule met to 2 ps on the model with the tt parameters (seq_bench) |
-| 7 (normal use) | 65 to 75 | 66.0 to 75.5, 65.7 to 75.2, 65.7 to 75.2 |
+| 7 (normal use) | 65 to 75 | 65.5 to 75.0, 65.7 to 75.2, 65.7 to 75.2 |
 | 15 | 145 to 155 | rule met to 2 ps on the model with the tt parameters (seq_bench) |
 
 The specification's hold-off of 60 to 80 ns applies to code 7. The simulated spans cover a sweep of the STOP phase over the clock period on both channels, including one photon during RST (signoff run, extracted channel with the sequencer co-simulated). With code 7 the dead time from onset to re-armed is the sum of the STOP delay, the hold-off and the re-arm, about 70 to 80 ns at tt.
@@ -158,11 +195,11 @@ The gates alternate over a period of 20 cycles (200 ns).
 
 The pre-arm lasts 15 ns, and the gate is already high when it falls. STOP is sampled on both clock edges, so the re-arm follows STOP by more than 5 ns and at most 10 ns, which leaves the quench at least half a cycle. A re-arm that would rise on or after the falling edge of the channel's gate is dropped, and the channel waits for its pre-arm. A channel whose gate is low is held quenched, its STOP is held low, and the sequencer ignores it.
 
-The dead time from onset to re-armed spans 9.0 to 15.9 ns at tt over a sweep of photon phases that includes photons during the in-window RST. The worst photon gives 15.9 ns at tt, 16.2 ns at slow_cold and 15.7 ns at fast_hot, against the specification's 20 ns (signoff run, extracted channel with the sequencer co-simulated).
+The dead time from onset to re-armed spans 10.9 to 14.7 ns at tt over a sweep of photon phases and, in every other window, a second photon about 1 ns before the in-window RST falls. The worst of the 40 photons gives 14.7 ns at tt, 15.3 ns at slow_cold and 14.4 ns at fast_hot, against the specification's 20 ns (signoff run, extracted channel with the sequencer co-simulated).
 
 ### Photons during RST
 
-RST never waits on STOP. A photon that lands during RST avalanches into the reset device, is quenched when RST falls and raises a fresh STOP, which the sequencer treats as a new detection.
+RST never waits on STOP. A photon that lands during RST avalanches into the reset device, is quenched when RST falls and raises a fresh STOP, which the sequencer treats as a new detection. The quench trigger is disabled from RST's rise until about 8 to 10 ns after RST falls, so such a photon, and one just after RST, is quenched through the comparator. A photon 0.5 ns after RST falls draws STOP 2.08 ns after its onset at tt, 2.62 ns at slow_cold and 1.76 ns at fast_hot (signoff run, rearm).
 
 ### Reset and range changes
 
@@ -190,19 +227,20 @@ The power figures are the stock flow's static estimate with its default activiti
 
 | Supply | Figure | Limit | Condition | Netlist | Run |
 |---|---|---|---|---|---|
-| vdd, analog average per pixel | 54.78 uA | at most 60 uA | tt, weak range, 20 us of 1 Mcps Poisson light (24 photons) | extracted | signoff run |
-| vddh, average | 2.16 uA | reported, not bound | same run | extracted | signoff run |
+| vdd, analog average per pixel | 54.93 uA | at most 60 uA | tt, weak range, 20 us of 1 Mcps Poisson light (24 photons) | extracted | signoff run |
+| vddh, average | 17.78 uA | reported, not bound | same run | extracted | signoff run |
+| vddh, idle | 12.1 uA (tt), 10.5 uA (slow_cold), 13.0 uA (fast_hot) | reported, not bound | pixel armed and dark, weak range | extracted | make quench |
 | Sequencer | 0.35 to 0.54 mW, estimate | reported, not bound | stock flow's report_power at the slow and fast Liberty corners, default activity | routed netlist | make flow |
 
-The sequencer's figure is the flow's static estimate, not a simulated current. The HV figure agrees with the charge of one cycle, since 24 photons of 1.79 pC in 20 us give 2.15 uA. At other light levels the HV current is about 1.8 uA per Mcps at tt, 1.0 uA per Mcps at slow_cold and 2.5 uA per Mcps at fast_hot, and the static HV current is below 0.01 uA at all three corners (sim cycle). The APD bias supply delivers the cathode charge, 4.1 to 4.4 uA per Mcps on each channel.
+The sequencer's figure is the flow's static estimate, not a simulated current. The idle HV current is the four level shifters' no-supply detectors, about 3 uA each at tt with vdd up (a scratch operating point of one quench and one reset shifter, 6.0 uA for the two); the pixel before them drew below 0.01 uA idle. The HV average agrees with the idle current and the charge of one cycle, since 12.1 uA and 24 photons of 4.78 pC in 20 us give 17.8 uA. At other light levels the HV current rises by about 4.8 uA per Mcps at tt, 3.8 uA per Mcps at slow_cold and 5.7 uA per Mcps at fast_hot (make quench). The APD bias supply delivers the cathode charge, 2.4 to 2.7 uA per Mcps on each channel.
 
 ## One quench and re-arm cycle
 
 ![One photon on channel A in the weak range, extracted channel at tt](cycle.png)
 
-The picture shows one photon on channel A at 50 ns and the hold-off RST at 120 ns in the weak range, with channel B armed and dark (sim cycle at tt, bench/cycle.spice, plotted by doc/plots/cycle.gp). The avalanche lifts D toward the cathode, s falls, and STOP rises 2.1 ns after the onset. The driver then takes D to vddh. During RST the reset device pulls D to 0 V and the sense node is precharged, so STOP falls about 0.3 ns after RST rises and D settles 1.8 ns after it.
+The picture shows one photon on channel A at 50 ns and the hold-off RST at 120 ns in the weak range, with channel B armed and dark (sim cycle at tt, bench/cycle.spice, made by make plots and plotted by doc/plots/cycle.gp). The avalanche lifts D toward the cathode and s falls. 0.84 ns after the onset the pad passes the trigger's 1.23 V, the kink in D, and the driver takes D to within 150 mV of vddh 1.54 ns after the onset, before STOP rises about 2.1 ns after it. During RST the reset device pulls D to 0 V and the sense node is precharged, so STOP falls about 0.3 ns after RST rises and D settles 2.87 ns after it.
 
-Each charge is the current of its source integrated from 1 ns before the onset to 40 ns after RST rises, less the idle current of the 25 ns before the photon. The cathode figure is the charge carried by the avalanche itself, because the displacement current of the diode capacitance cancels over the cycle. The HV figure holds the pull of D up to vddh, the switching of the driver and level shifters, and the keeper current during the hold-off.
+Each charge is the current of its source integrated from 1 ns before the onset to 40 ns after RST rises, less the idle current of the last 25 ns of the record, 45 ns after the re-arm. The cathode figure is the charge carried by the avalanche itself, because the displacement current of the diode capacitance cancels over the cycle. The HV figure holds the pull of D up to vddh, the switching of the driver and level shifters, the keeper current during the hold-off, and the recharge of the trigger enable's MIM after the re-arm.
 
 ## Comparator noise
 
@@ -220,17 +258,18 @@ The band reaches 1 GHz because the comparator resolves a falling s in about a na
 
 | Item | Figure | Run |
 |---|---|---|
-| Drawn channel area | 2146 um2 (32.4 um by 66.2 um) | channel run |
+| Drawn channel area | 3230 um2 (33.2 um by 97.3 um) | channel run |
 | DRC errors in the kit's KLayout deck | 0 | channel run |
 | LVS | match | channel run |
 
-The channel (driver, sense stage, comparator, quench logic and both level shifters) is drawn. The bias block and the ladder are not drawn yet, so the pixel's area is not known.
+The channel (driver, sense stage, comparator, quench logic and both level shifters) is drawn. The pad devices are guarded as an I/O: the reset NMOS and the keeper sit in a p+ ring to vss inside an n-well ring to vddh, and the quench PMOS has its own n-well with an n+ ring inside a p+ ring, apart from the driver and shifter well; every ring is strapped to its supply on all four sides. vcas runs at the far end of the channel from the pad, with supply lanes between, and the comparator's high-impedance verticals run between supply shields. The layout script checks the spacing of every pair of Metal3 verticals of different nets whose spans overlap before it writes the GDS. The bias block and the ladder are not drawn yet, so the pixel's area is not known. Current density in the pad straps was not checked, since the extraction holds capacitance only.
 
 ## Bonding and biasing the APD
 
 - Bond each APD anode to its pad (pad_a or pad_b) with a short wire. The design was simulated with 1 nH and 0.2 ohm of bond wire and 0.3 pF of pad, and with no other wire. The wire rings against the pad and diode capacitance at about 10 GHz after each re-arm, and the re-arm figures include that ringing.
-- Bias the cathodes from a decoupled DC supply at breakdown plus 3 V. It must deliver the cathode charge of each avalanche, about 4.3 pC.
+- Choose an APD whose series (spreading) resistance is at most about 1.5 kohm: the STOP row holds from 0.5 to about 1.5 kohm at every corner and misses at slow_cold with 2 kohm (Quench trigger section).
+- Bias the cathodes from a decoupled DC supply at breakdown plus 3 V. It must deliver the cathode charge of each avalanche, about 2.5 pC with the 1 kohm bench diode.
 - Keep vddh at or above the excess bias. A quenched diode has D at vddh, so its bias is breakdown plus the excess minus vddh. At the lowest vddh of 3.0 V with 3 V of excess, a quenched diode sits at breakdown.
 - Feed ibias from a 2 uA current source into the pixel.
-- The supplies can come up in either order. Hold rst_n low until both supplies and the clock are running, so that both channels stay quenched, and then release it. The first boundary re-arms both channels in the weak range.
+- The supplies can come up in either order, and vddh may ramp while vdd is absent; ramps from 1 us to 1 ms were simulated. Hold rst_n low until both supplies and the clock are running, so that both channels stay quenched, and then release it. The first boundary re-arms both channels in the weak range.
 - Drive holdoff[3:0] with 7 for the specification's hold-off of 60 to 80 ns, from a register that resets to 7, because the sequencer holds no copy of it.
