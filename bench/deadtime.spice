@@ -10,8 +10,8 @@ vphoton photon 0 0
 * other window a second photon about 1 ns before the first photon's in-window RST falls, on a
 * diode that the reset device holds re-armed, so it is detected when RST falls. RST starts on
 * the second 5 ns sampling edge after STOP, 10.56 ns after a first photon at 80 or 885 ns and
-* 8.06 ns after one at 482.5 or 1287.5 ns (B 100 ns later) at every corner, as STOP comes 1.9
-* to 2.7 ns after onset; the second photon follows 14.5 ns and 12 ns after the first. Every
+* 8.06 ns after one at 482.5 or 1287.5 ns (B 100 ns later) at every corner, as STOP comes at
+* most 2.7 ns after onset; the second photon follows 14.5 ns and 12 ns after the first. Every
 * photon is re-armed inside its own window.
 .include ../tests/cases/photons_deadtime_a.spice
 .include ../tests/cases/photons_deadtime_b.spice

@@ -171,7 +171,7 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
        a model figure reruns the model bench at every corner, and the other faults aim at short
        benches (startup, seq_bench, and the drawn channel's own checks). The fresh-clone CI run
        before the quench trigger took 28 min 50 s on 8 cores. With the trigger, the guarded
-       drawing and the added photons it takes 37 min 39 s, over the aim, and stands in
+       drawing and the added photons it takes 37 to 40 minutes, over the aim, and stands in
        signoff/pending (doc/design_notes.md gives the cause); the long benches have 60 minutes,
        since three of them were stopped at 30 minutes when the run shared each core among
        about four simulations.

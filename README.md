@@ -58,7 +58,7 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
 | Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run`, which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 37 min 39 s of wall time on 8 cores, over the specification's 30-minute aim; signoff/pending carries that miss and doc/design_notes.md its cause. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers a sweep of photon phases and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. The stop delay is the worst of 7 photons a channel, among them photons on one channel at the other's quench and at its re-arm. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run`, which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 39 min 56 s of wall time on 8 cores (37 min 39 s in the run before it, whose sign-off figures were the same), over the specification's 30-minute aim; signoff/pending carries that miss and doc/design_notes.md its cause. The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers a sweep of photon phases and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. The stop delay is the worst of 7 photons a channel, among them photons on one channel at the other's quench and at its re-arm. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 The strong range's stretch figure of 95% is missed at every corner. The reset device turns on about 1 ns later than in the pixel before the quench trigger, because the driver's second reset stage takes the reset shifter's slower output, and the longer re-arm moves the mean strong dead time from 11.6 to 12.9 ns to 12.6 to 14.1 ns (doc/design_notes.md). The required 90% holds with more than 4 points to spare.
 

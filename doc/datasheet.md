@@ -101,7 +101,7 @@ Typical is the tt figure. Minimum and maximum are the extremes over the three co
 | Level shifter delay at slow_cold, rising and falling | | | 1.03 and 0.22 | ns | | level shifter schematic | make offrow |
 | Driver alone at slow_cold, RST to D within 150 mV of 0 V, and q to D within 150 mV of vddh | | | 2.49 and 2.52 | ns | | driver and level shifter schematics | make offrow |
 
-The noise figures are estimates from .noise, as the Comparator noise section explains. The sim noise runs were made once at each corner in the work tree before the quench trigger was added, which left the comparator, the bias block and the ladder as they were; they are not part of a sign-off run. The make quench and make offrow figures are printed by CI but judged by no row.
+The noise figures are estimates from .noise, as the Comparator noise section explains. The sim noise runs were made once at each corner in the work tree before the quench trigger was added. Since then the comparator and the ladder are unchanged, and the bias block gained only a MIM capacitor on vcas, which feeds the sense stage's cascodes and not the comparator that the noise bench drives from s; the runs are not part of a sign-off run. The make quench and make offrow figures are printed by CI but judged by no row.
 
 We also ran each block's shortest bench at six crossings of process, supply, temperature and passives outside the locked corners. The worst avalanche to STOP there is 2.86 ns on the extracted channel, and the driver's quench with no avalanche takes 3.06 ns on the driver schematic, both at ss, 1.08 V and 85 C (crossings).
 

@@ -8,7 +8,7 @@ These notes record where the design left the plan and each design failure met on
 - The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0. This was checked in ngspice for sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, including ng = 4, so the schematics give no junction areas.
 - Estimated wire loads are plain capacitors of 1 to 5 fF, each labelled. The leaves of the drawn channel lost theirs, and the channel is simulated as extracted (capacitance only). The bias block and the ladder keep their estimates, and the STOP route from the channel to the sequencer keeps a 5 fF estimate in spice/apagate_pixel.spice.
 - The extraction slows the long benches by about 1.9 times. Before every row moved to the extracted channel, pixel_weak at tt took 10 min 10 s of CPU on the schematics (sim pixel_weak tt, 54.61 uA, no photon missed) and 19 min 7 s with the channel extracted from an earlier drawn cut with longer comparator wiring (the same bench in a copy of the project, 54.82 uA, no photon missed). The machine was shared with other runs during both, so the wall times (10 min 20 s and 19 min 22 s) are only a guide.
-- The whole of `bash .ci/run` in a fresh clone took 28 min 50 s of wall time on 8 cores with the model, its planted fault and the sequencer's flow, within the 30-minute aim (24 min 7 s before them). With the quench trigger, the guarded drawing and the added photons it took 37 min 39 s, over the aim: the spec check ran 1737 s with more simulations than cores throughout, and the fault check 411 s after it. deadtime at tt alone takes 14 min 53 s of CPU against 12 min 13 s before the trigger (sim deadtime tt on both trees), so the channel itself costs about a fifth more a time step, and the rest is the added photons, the longer start-up ramp and the pieces' prerolls. The miss stands in signoff/pending. The model bench takes about 2.5 minutes a corner on free cores (sim model tt in a fresh clone), and its fault reruns it at every corner with two cores each.
+- The whole of `bash .ci/run` in a fresh clone took 28 min 50 s of wall time on 8 cores with the model, its planted fault and the sequencer's flow, within the 30-minute aim (24 min 7 s before them). With the quench trigger, the guarded drawing and the added photons it took 37 min 39 s and then 39 min 56 s, over the aim: the spec check ran 1737 and 1811 s with more simulations than cores throughout, and the fault check 411 and 461 s after it. deadtime at tt alone takes 14 min 53 s of CPU against 12 min 13 s before the trigger (sim deadtime tt on both trees), so the channel itself costs about a fifth more a time step, and the rest is the added photons, the longer start-up ramp and the pieces' prerolls. The miss stands in signoff/pending. The model bench takes about 2.5 minutes a corner on free cores (sim model tt in a fresh clone), and its fault reruns it at every corner with two cores each.
 - The sequencer reaches the channels through dac_bridge outputs with 100 ps edges and two kit inverters each, and every bench-driven RST and GATE passes through the same buffer. The bench logic has its own supply, so the analog current is the pixel's alone.
 
 ## Departures from the plan
@@ -72,5 +72,5 @@ These notes record where the design left the plan and each design failure met on
 - **The reset device now turns on later.** The driver's second reset stage takes the reset shifter's reset, whose rising edge comes through the 0.3 um latch PMOS, so the reset device turns on about 1 ns later after RST and the re-arm is 2.87 ns at tt and 3.38 ns at slow_cold, against 1.82 and 2.13 ns before the trigger. In exchange it lets go 0.35 to 0.53 ns after RST falls, against 1.3 to 1.5 ns (scratch runs of the schematic cycle bench), so a photon 0.5 ns after RST draws STOP 2.62 ns after its onset at slow_cold, where it took more than 5 ns and pixel_modes at slow_cold missed 16 photons (sim rearm and sim pixel_modes slow_cold, extracted). Both ends could be fast only with a stronger latch in the shifters, whose pull-downs must stay ten times the latch PMOS.
 - **The latch sides that in_d releases still dip below vss.** quench_n and reset fall to -0.34 to -0.43 V at fast_hot as the gate of their 20 um pull-down falls, which puts 4.03 V across the latch PMOS (make crossings, hv_stress). A slow fall of in_d, as in_slow for the other side, would remove it but would slow reset's rise, which now turns the reset device on. Left open, and stated in the datasheet's HV stress.
 - **The second photons of the dead-time bench stopped firing.** Each of its second photons came 9 ns after the first, which on the earlier channel put half of them inside the in-window RST on a diode the reset device had already pulled down. With the reset device turning on about 1 ns later, every one of them arrived before D left vddh, and the bench diode, which fires only with more than 0.1 V of excess bias, did nothing: 32 of 40 photons gave a dead time at tt (sim deadtime tt), and the bench no longer covered a photon during RST. Fix: the second photon now comes about 1 ns before the first photon's RST falls, 14.5 ns or 12 ns after the first by clock phase (bench/deadtime.spice says why), and all 40 photons give a dead time at tt and at slow_cold, worst 14.67 and 15.26 ns (sim deadtime tt and slow_cold).
-- **CI stopped three long benches at their 30-minute time-out.** The fresh-clone `bash .ci/run` of the final circuit failed after 69 min 35 s: deadtime, pixel_weak and pixel_modes gave no value at any corner. Alone, deadtime at tt takes 15 min 0 s of wall time on the final channel against 12 min 19 s on the channel before the quench trigger (sim deadtime tt on both trees, with the second photons as they were then), and the two long records run as nine pieces side by side beside the model's fifteen simulations, so at the start of the run each core carries about four simulations. Fix: the long benches (pixel_weak, pixel_modes, deadtime, holdoff, startup) have 60 minutes in signoff/apagate.toml. The time-out guards a hung run and judges no figure. The time steps are set by the bond wire: after each RST falls and after each avalanche the 1 nH wire rings with the pad and diode capacitance at about 9.5 GHz and 3 mV, decaying over about 10 ns, and the integrator follows it with 4 ps steps (a 300 ns scratch run of the dead-time deck: 2,000 of its 32,000 time points in the 10 ns after one RST falls). A looser charge tolerance (chgtol 1e-12) ran the same 300 ns four times faster but moved the re-arm by 60 ps and the RST edge itself by 30 ps, so the simulator settings stay as they are.
+- **CI stopped three long benches at their 30-minute time-out.** The fresh-clone `bash .ci/run` of the final circuit failed after 69 min 35 s: deadtime, pixel_weak and pixel_modes gave no value at any corner. Alone, deadtime at tt takes 15 min 0 s of wall time on the final channel against 12 min 19 s on the channel before the quench trigger (sim deadtime tt on both trees, with the second photons as they were then), and the two long records run as nine pieces side by side beside the model's fifteen simulations, so at the start of the run each core carries about four simulations. Fix: the long benches (pixel_weak, pixel_modes, deadtime, holdoff, startup) have 60 minutes in signoff/apagate.toml. The time-out guards a hung run and judges no figure. The time steps are set by the bond wire: after each RST falls and after each avalanche the 1 nH wire rings with the pad and diode capacitance at about 9.5 GHz and 3 mV, decaying over about 10 ns, and the integrator follows it with 4 ps steps (a 300 ns scratch run of the dead-time deck: 2,000 of its 32,000 time points in the 10 ns after one RST falls). Three attempts at the time itself are recorded, on that 300 ns deck at tt (scratch runs, four at a time): a looser voltage tolerance (vntol 1e-4 or 1e-5) or truncation factor (trtol 14) left the time points at 31,849 to 31,890; a looser current tolerance (abstol 1e-9) left them at 31,823; a looser charge tolerance (chgtol 1e-12) cut them to 6,557 and the CPU four times, but moved the re-arm by 60 ps and the RST edge itself by 30 ps, since a tolerance of 1 pC exceeds the whole charge swing of most nodes and loosens every step, not only those of the ringing. So the simulator settings stay as they are, and CI stays over its 30-minute aim (37 min 39 s and 39 min 56 s in two fresh-clone runs) until the strong range's self-timed re-arm lets the deadtime bench shrink to about 8 photons a channel; the miss stands in signoff/pending. The earlier attempt, the long records cut into pieces that run side by side, had already made the run bound by its total CPU rather than by its longest deck.
 - **The cycle bench took its idle current while the trigger enable was still charging.** The charge of one cycle subtracts each supply's idle current, which the bench averaged over the 25 ns before the photon. After the first RST falls at 20 ns, the enable's MIM charges from vddh through the long PMOS, and vddh's current there falls from 35 to 14 uA, against 12.1 uA once the pixel has settled (make plots' cycle run at tt). The 22.8 uA average took about 1.2 pC too much from each cycle's HV charge (3.58 pC at tt). Fix: the idle level is taken over the last 25 ns of the record, 45 ns after the re-arm, and the HV charge of one cycle is 4.78, 3.80 and 5.74 pC at tt, slow_cold and fast_hot; the cathode charge moves by less than 0.01 pC (make quench).
