@@ -14,14 +14,17 @@ xq_n q q_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vrst_source rst_source 0 pulse({vdd} 0 5n 100p 100p 10n 100n)
 xrst_p rst rst_source vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xrst_n rst rst_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-* The reset shifter takes rst_n from an inverter sized as the quench logic's.
+* The reset shifter takes rst_n, and the driver's release device release, from inverters sized as
+* the quench logic's.
 xrst_inv_p rst_n rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xrst_inv_n rst_n rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xrelease_p release rst vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xrelease_n release rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * LEVEL SHIFTERS AND DRIVER
 xshift_q q quench quench_n vdd vddh 0 apagate_level_shifter
 xshift_rst rst_n reset_n reset vdd vddh 0 apagate_level_shifter
-xdriver quench reset_n reset pad nkeep vddh_driver 0 apagate_quench_driver
+xdriver quench reset_n reset release pad nkeep vddh_driver 0 apagate_quench_driver
 
 * KEEPER BIAS
 ikeep vddh nkeep 0.5u

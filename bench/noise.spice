@@ -9,7 +9,7 @@ xladder vth vdd 0 apagate_ladder
 * s is driven by the source with no series resistance, so no bench noise enters the figure.
 vs s 0 dc {vdd} ac 1
 xcomparator s vth raw nbias vdd 0 apagate_comparator
-xlogic raw vdd 0 q stop rst_n vdd 0 apagate_quench_logic
+xlogic raw vdd 0 q stop rst_n release vdd 0 apagate_quench_logic
 xload stop seen vdd 0 apagate_bench_buffer
 .nodeset v(raw)=0
 

@@ -10,7 +10,7 @@ xladder vth vdd 0 apagate_ladder
 vramp ramp 0 pwl(0 {vdd} 0.2u {vdd} 2.2u {vdd*0.4})
 rsource ramp s 10k
 xcomparator s vth raw nbias vdd 0 apagate_comparator
-xlogic raw vdd 0 q stop rst_n vdd 0 apagate_quench_logic
+xlogic raw vdd 0 q stop rst_n release vdd 0 apagate_quench_logic
 xload stop seen vdd 0 apagate_bench_buffer
 
 .tran 1n 2.2u

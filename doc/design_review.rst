@@ -6,8 +6,8 @@ calculations and no simulation. A second reading later added two cases (R12 and 
 tape-out reading of the signed-off pixel added R23 to R41, and a fourth reading of the pixel
 with its quench trigger added R42 to R53. Rows R33 to R39 and R41 concern the self-timed
 strong-range re-arm and the model, and are not built yet; of the fourth reading only R50, the
-CI budget, is built so far, and R42 to R49 and R51 to R53 are not in this table yet. Each row
-gives the failing case, its severity, what we changed, and the run that now covers it. Figures
+CI budget, is built so far, and R42 to R49 and R51 to R53 are not in this table yet. R54 came
+from a run at the corner crossings. Each row gives the failing case, its severity, what we changed, and the run that now covers it. Figures
 quoted in the fixes are schematic results from ``signoff sim signoff/apagate.toml BENCH
 --corner CORNER`` unless stated otherwise.
 
@@ -276,3 +276,8 @@ quoted in the fixes are schematic results from ``signoff sim signoff/apagate.tom
        stop delay. Every row and every case of this table stays. The fresh-clone run of 0295154
        took 13 min 32 s and 65.2 CPU-minutes on 8 cores, both configurations SIGNOFF PASS.
      - CPU table, wall time and CPU time printed by .ci/run
+   * - R54
+     - A photon 0.02 ns after RST fell at the pin drew STOP 3.11 ns at ss, 1.08 V, 85 C.
+     - high
+     - A core-driven release device pulls the reset device's gate down: 2.85 ns.
+     - stop bench, photons just after RST; crossings

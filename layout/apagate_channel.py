@@ -54,6 +54,8 @@ apagate_quench_logic   XM16   nmos    0.9   0.13  1  s1       late     s2
 apagate_quench_logic   XM20   nmos    0.9   0.13  1  s2       rst_n    vss
 apagate_quench_logic   XM17   pmos    2     0.13  1  stop     sn       vdd
 apagate_quench_logic   XM18   nmos    1     0.13  1  stop     sn       vss
+apagate_quench_logic   XM25   pmos    6     0.13  3  release  rst      vdd
+apagate_quench_logic   XM26   nmos    1     0.13  1  release  rst      vss
 apagate_level_shifter  XM1    pmos    3     0.13  1  in_n     in       vdd
 apagate_level_shifter  XM2    nmos    1.5   0.13  1  in_n     in       vss
 apagate_level_shifter  XM3    pmos    3     0.13  1  in_d     in_n     vdd
@@ -88,6 +90,7 @@ apagate_quench_driver  XM21   nmosHV  0.5   0.45  1  settled  gate_r1  vss
 apagate_quench_driver  XC1    cmim    4     4     1  settled  -        vss
 apagate_quench_driver  XM11   pmosHV  3     0.4   1  gate_n   gate_r2  vddh
 apagate_quench_driver  XM12   nmosHV  4     0.45  2  gate_n   gate_r2  vss
+apagate_quench_driver  XM22   nmosHV  32    0.45  4  gate_n   release  vss
 apagate_quench_driver  XM13   pmosHV  40    0.4   8  pad      gate_p   vddh
 apagate_quench_driver  XM14   nmosHV  10    0.45  2  pad      gate_n   vss
 apagate_quench_driver  XM15   nmosHV  0.3   2     1  pad      nkeep    vss
@@ -97,17 +100,17 @@ apagate_quench_driver  XM15   nmosHV  0.3   2     1  pad      nkeep    vss
 PORTS = {
     "apagate_sense": "pad s rst_n vcas pbias vdd vss",
     "apagate_comparator": "s vth raw nbias vdd vss",
-    "apagate_quench_logic": "raw gate rst q stop rst_n vdd vss",
+    "apagate_quench_logic": "raw gate rst q stop rst_n release vdd vss",
     "apagate_level_shifter": "in out out_n vdd vddh vss",
-    "apagate_quench_driver": "quench reset_n reset pad nkeep vddh vss",
+    "apagate_quench_driver": "quench reset_n reset release pad nkeep vddh vss",
 }
 INSTANCES = """
 xsense         apagate_sense          pad s rst_n vcas pbias vdd vss
 xcomparator    apagate_comparator     s vth raw nbias vdd vss
-xlogic         apagate_quench_logic   raw gate rst q stop rst_n vdd vss
+xlogic         apagate_quench_logic   raw gate rst q stop rst_n release vdd vss
 xshift_quench  apagate_level_shifter  q quench quench_n vdd vddh vss
 xshift_reset   apagate_level_shifter  rst_n reset_n reset vdd vddh vss
-xdriver        apagate_quench_driver  quench reset_n reset pad nkeep vddh vss
+xdriver        apagate_quench_driver  quench reset_n reset release pad nkeep vddh vss
 """
 CHANNEL_PORTS = "pad stop rst gate vth nbias pbias vcas nkeep vdd vddh vss".split()
 
@@ -124,10 +127,11 @@ ROWS = [
         ptap xlogic.XM22@xlogic.XM21 xlogic.XM24@xlogic.XM23 xlogic.XM2@xlogic.XM1
         xlogic.XM5@xlogic.XM3 xlogic.XM6@xlogic.XM4 xlogic.XM10@xlogic.XM7
         xlogic.XM9@xlogic.XM8 xlogic.XM12@xlogic.XM11 xlogic.XM15@xlogic.XM13
-        xlogic.XM16@xlogic.XM14 xlogic.XM20@xlogic.XM19 xlogic.XM18@xlogic.XM17 ptap"""),
+        xlogic.XM16@xlogic.XM14 xlogic.XM20@xlogic.XM19 xlogic.XM18@xlogic.XM17
+        xlogic.XM26@xlogic.XM25 ptap"""),
     ("logic_p", "pmos", """
         ntap xlogic.XM21 =6.5 xlogic.XM23 xlogic.XM1 xlogic.XM3 xlogic.XM4 xlogic.XM7
-        xlogic.XM8 xlogic.XM11 xlogic.XM13 xlogic.XM14 xlogic.XM19 xlogic.XM17 ntap"""),
+        xlogic.XM8 xlogic.XM11 xlogic.XM13 xlogic.XM14 xlogic.XM19 xlogic.XM17 xlogic.XM25 ntap"""),
     ("compare_n", "nmos even", """
         ptap xcomparator.XMTAIL dummy:xcomparator.XM1 xcomparator.XM1 xcomparator.XM2
         xcomparator.XM2 xcomparator.XM1 dummy:xcomparator.XM1 +1.4 xcomparator.XM6
@@ -162,7 +166,7 @@ ROWS = [
     ("high_n", "nmosHV", """
         ptap xdriver.XM4@xdriver.XM3 xdriver.XM6@xdriver.XM5 xdriver.XM2@xdriver.XM1
         xdriver.XM8@xdriver.XM7 xdriver.XM10@xdriver.XM9 xdriver.XM21@xdriver.XM20
-        xdriver.XM12@xdriver.XM11 ptap"""),
+        xdriver.XM12@xdriver.XM11 xdriver.XM22 ptap"""),
 ]
 
 # TRACKS
@@ -177,6 +181,7 @@ TRACKS = {
         "logic.hold rst_n",
         "logic.sn",
         "logic.s2",
+        "release",
         "vss",
     ],
     "logic_p": [
@@ -192,6 +197,7 @@ TRACKS = {
         "logic.late_n logic.late logic.gate_n logic.hold stop",
         "logic.h1 logic.q1 logic.sn",
         "rst_n",
+        "release",
         "q",
         "vss",
         "s comparator.o2 comparator.raw_n shift_quench.in_n",
@@ -222,8 +228,8 @@ TRACKS = {
     ],
     "shift_n": [
         "sense.x s reset quench",
-        "reset_n",
         "quench_n",
+        "reset_n",
         "vss:0.8",
     ],
     "detect": [
@@ -255,11 +261,12 @@ TRACKS = {
         "vddh:0.8",
     ],
     "high_n": [
-        "reset_n",
+        "reset",
         "quench",
         "driver.gate_q1 driver.gate_r1",
         "driver.gate_q2 driver.gate_r2 quench_n",
-        "reset",
+        "reset_n",
+        "release",
     ],
     "top": [
         "vss:0.8",
@@ -283,6 +290,7 @@ VERTICALS = {
     "logic.late": [7.59],
     "comparator.m": [8.405],
     "logic.gate_n": [9.25],
+    "release": [10.4],
     "logic.hold": [11.47],
     "driver.gate_r1": [12.4],
     "comparator.o1": [13.8],
@@ -296,7 +304,7 @@ VERTICALS = {
     "stop": [18.26],
     "q": [18.8],
     "rst_n": [19.3],
-    "reset": [20.2],
+    "reset": [19.8],
     "reset_n": [20.8],
     "shift_quench.in_n": [20.2],  # below the start of reset
     "shift_quench.in_slow": [21.5],

@@ -152,7 +152,16 @@ N 1060 -80 1080 -80 {lab=gate_r2}
 N 1060 -80 1060 -20 {lab=gate_r2}
 N 1060 -20 1060 40 {lab=gate_r2}
 N 1060 40 1080 40 {lab=gate_r2}
-N 1120 -20 1680 -20 {lab=gate_n}
+N 1120 -20 1420 -20 {lab=gate_n}
+N 1420 -20 1680 -20 {lab=gate_n}
+C {ipin.sym} 1300 40 0 0 {name=p8 lab=release}
+N 1300 40 1380 40 {lab=release}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 40 0 0 {name=M22 l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {release device, core-driven, lets the reset device go before gate_r2 rises} 1440 95 0 0 0.18 0.18 {}
+N 1420 -20 1420 10 {lab=gate_n}
+N 1420 70 1420 140 {lab=vss}
+N 1420 40 1430 40 {lab=vss}
+N 1430 40 1430 140 {lab=vss}
 C {lab_wire.sym} 1560 -20 0 0 {name=l12 lab=gate_n}
 T {TRIGGER ENABLE} 160 200 0 0 0.3 0.3 {}
 C {lab_pin.sym} 160 440 0 0 {name=l13 lab=gate_r1}
@@ -242,7 +251,9 @@ N 330 140 720 140 {lab=vss}
 N 720 140 730 140 {lab=vss}
 N 730 140 1120 140 {lab=vss}
 N 1120 140 1130 140 {lab=vss}
-N 1130 140 1720 140 {lab=vss}
+N 1130 140 1420 140 {lab=vss}
+N 1420 140 1430 140 {lab=vss}
+N 1430 140 1720 140 {lab=vss}
 N 1720 140 1730 140 {lab=vss}
 N 1730 140 2220 140 {lab=vss}
 N 2220 140 2230 140 {lab=vss}

@@ -22,6 +22,9 @@ T {reset_n} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=reset dir=in}
 L 4 -100 0 -80 0 {}
 T {reset} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=release dir=in}
+L 4 -100 -20 -80 -20 {}
+T {release} -75 -26 0 0 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=pad dir=inout}
 L 4 100 -40 80 -40 {}
 T {pad} 75 -46 0 1 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {ipin.sym} 0 760 0 0 {name=p3 lab=rst}
 C {opin.sym} 3300 -140 0 0 {name=p4 lab=q}
 C {opin.sym} 2200 480 0 0 {name=p5 lab=stop}
 C {opin.sym} 640 820 0 0 {name=p6 lab=rst_n}
+C {opin.sym} 2800 480 0 0 {name=p9 lab=release}
 C {iopin.sym} 0 -400 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 0 880 0 1 {name=p8 lab=vss}
 N 0 -400 620 -400 {lab=vdd}
@@ -178,6 +179,30 @@ N 1190 300 1440 300 {lab=vdd}
 N 1440 300 1450 300 {lab=vdd}
 N 1450 300 1820 300 {lab=vdd}
 N 1820 300 1830 300 {lab=vdd}
+T {RESET RELEASE} 2300 240 0 0 0.3 0.3 {}
+N 1830 300 2420 300 {lab=vdd}
+N 2420 300 2430 300 {lab=vdd}
+N 1830 880 2420 880 {lab=vss}
+N 2420 880 2430 880 {lab=vss}
+C {lab_pin.sym} 2300 480 0 0 {name=l19 lab=rst}
+N 2300 480 2360 480 {lab=rst}
+N 2360 400 2380 400 {lab=rst}
+N 2360 400 2360 480 {lab=rst}
+N 2360 480 2360 560 {lab=rst}
+N 2360 560 2380 560 {lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=M25 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the 32 um release device of the driver} 2520 395 0 0 0.18 0.18 {}
+N 2420 300 2420 370 {lab=vdd}
+N 2420 400 2430 400 {lab=vdd}
+N 2430 300 2430 400 {lab=vdd}
+N 2420 430 2420 480 {lab=release}
+N 2420 480 2420 530 {lab=release}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {needs only to fall before the reset device turns on} 2520 555 0 0 0.18 0.18 {}
+N 2420 590 2420 880 {lab=vss}
+N 2420 560 2430 560 {lab=vss}
+N 2430 560 2430 880 {lab=vss}
+N 2420 480 2800 480 {lab=release}
 N 0 880 320 880 {lab=vss}
 N 320 880 330 880 {lab=vss}
 N 330 880 920 880 {lab=vss}

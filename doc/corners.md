@@ -15,7 +15,7 @@ The same run also stresses two things that the locked rows take for granted. The
 
 ## Running the crossings
 
-bench/crossings.toml holds the crossings, copies of the three locked corners, and the locked corners again with the bench diode moved. It stays out of signoff/, because CI runs every configuration there. It lists the drawn channel with its layout, as signoff/apagate.toml does, so every bench that holds the channel simulates it extracted (capacitance only), while the level shifter, driver and offset benches drive their leaf schematics alone. Its options now carry xtrtol 7, as signoff/apagate.toml does; the figures recorded below were made before that, with the decks that hold the sequencer (startup) at ngspice's trtol of 1, and the others unchanged. It reuses the project's decks and adds three small ones:
+bench/crossings.toml holds the crossings, copies of the three locked corners, and the locked corners again with the bench diode moved. It stays out of signoff/, because CI runs every configuration there. It lists the drawn channel with its layout, as signoff/apagate.toml does, so every bench that holds the channel simulates it extracted (capacitance only), while the level shifter, driver and offset benches drive their leaf schematics alone. Its options carry xtrtol 7, as signoff/apagate.toml does. It reuses the project's decks and adds three small ones:
 
 - bench/gate_fall.spice: the falling delay of the quench logic's delayed gate (gate_a to `late` in xlogic), the time from RST falling to STOP for a photon 1 ns before the end of a 5 ns RST, and the difference of the two.
 - bench/hv_stress.spice: a photon on A, A's re-arm and B's gate fall, with every node saved. Its post script (bench/post/hv_stress.tcl) finds each sg13_hv_nmos and sg13_hv_pmos in the netlist that signoff wrote, extracted or schematic, and prints each device's peak |Vgs|, |Vgd| and |Vds|, the worst of each, and both pads' extremes. The deck also prints the lowest level of the quench level shifter's output (`quench` in each channel).
@@ -36,21 +36,21 @@ The configuration carries five rows so that signoff judges each crossing: stop_d
 
 ## Results
 
-Every figure below is from one `make crossings CROSSING_JOBS=6` run on the final circuit and drawing, with the channel extracted (capacitance only) where a bench holds it (stop, rearm, gate_fall, ladder, startup, hv_stress, cycle) and the leaf schematics otherwise (level_shifter, driver, offset). The bias block and the ladder are schematics with their wire estimates. The run took 16 min 53 s of wall time on 8 cores shared with the power-up run below. "sim BENCH" is `signoff sim bench/crossings.toml BENCH --corner CORNER` with the corner of the column. Where a bench prints a figure for each channel or photon, the tables give the worst. signoff's words "met on the schematic" in build/crossings/table.md only mean that `signoff sim` is no sign-off.
+Every figure below is from one `make crossings CROSSING_JOBS=5` run on the circuit and drawing with the release device, with the channel extracted (capacitance only) where a bench holds it (stop, rearm, gate_fall, ladder, startup, hv_stress, cycle) and the leaf schematics otherwise (level_shifter, driver, offset). The bias block and the ladder are schematics with their wire estimates. The run took 16 min 19 s of wall time on 8 cores shared with two model runs. Its six offset runs stopped because the offset deck still instantiated the quench logic without its release port; the deck was mended and those six runs were made again alone with the same make rules, and the table was collected again. "sim BENCH" is `signoff sim bench/crossings.toml BENCH --corner CORNER` with the corner of the column. Where a bench prints a figure for each channel or photon, the tables give the worst. signoff's words "met on the schematic" in build/crossings/table.md only mean that `signoff sim` is no sign-off.
 
 Every run finished, and every row was met at every crossing.
 
 | Figure | Run | Limit | ss_hot_low | ff_hot_low | ss_cold_fastpassives | ff_hot_slowpassives | tt_res_wcs | tt_res_bcs |
 |---|---|---|---|---|---|---|---|---|
-| Avalanche to STOP, worst of 14 photons (ns) | sim stop | at most 3 | 2.86 | 2.16 | 2.72 | 2.00 | 2.31 | 2.33 |
+| Avalanche to STOP, worst of 22 photons (ns) | sim stop | at most 3 | 2.87 | 2.16 | 2.72 | 2.00 | 2.32 | 2.33 |
 | Comparator tail Vds at the trip point (mV) | sim stop | | 265 | 354 | 221 | 508 | 363 | 363 |
-| RST to re-armed (ns) | sim rearm | at most 10 | 4.13 | 3.07 | 3.38 | 2.67 | 2.87 | 2.87 |
+| RST to re-armed (ns) | sim rearm | at most 10 | 4.12 | 3.05 | 3.39 | 2.64 | 2.85 | 2.85 |
 | Level shifter delay, rising and falling (ns) | sim level_shifter | | 1.28, 0.23 | 0.98, 0.14 | 1.03, 0.22 | 0.91, 0.10 | 0.93, 0.13 | 0.93, 0.13 |
-| Driver, q to D within 150 mV of vddh (ns) | sim driver | at most 5 | 3.06 | 2.23 | 2.52 | 1.99 | 2.16 | 2.16 |
-| Driver, RST to D within 150 mV of 0 V (ns) | sim driver | | 3.05 | 2.33 | 2.49 | 2.06 | 2.17 | 2.17 |
-| Gate-fall delay, gate to `late` (ns) | sim gate_fall | | 11.79 | 6.76 | 8.25 | 5.80 | 6.73 | 5.90 |
-| RST falling to STOP, photon during RST (ns) | sim gate_fall | | 3.22 | 2.22 | 3.10 | 2.00 | 2.40 | 2.39 |
-| Gate-fall margin (ns) | sim gate_fall | at least 1 | 8.57 | 4.54 | 5.15 | 3.80 | 4.33 | 3.51 |
+| Driver, q to D within 150 mV of vddh (ns) | sim driver | at most 5 | 3.06 | 2.23 | 2.52 | 1.99 | 2.15 | 2.15 |
+| Driver, RST to D within 150 mV of 0 V (ns) | sim driver | | 3.14 | 2.39 | 2.58 | 2.10 | 2.23 | 2.23 |
+| Gate-fall delay, gate to `late` (ns) | sim gate_fall | | 11.85 | 6.79 | 8.30 | 5.82 | 6.76 | 5.93 |
+| RST falling to STOP, photon during RST (ns) | sim gate_fall | | 2.72 | 1.96 | 2.77 | 1.77 | 2.15 | 2.14 |
+| Gate-fall margin (ns) | sim gate_fall | at least 1 | 9.13 | 4.82 | 5.54 | 4.05 | 4.61 | 3.79 |
 | Comparator trip minus vth, nominal (mV) | sim offset | | -24.9 | -23.0 | -21.1 | -24.5 | -22.1 | -21.9 |
 | vth below vdd (mV) | sim ladder | | 360 | 360 | 360 | 440 | 400 | 400 |
 | Ladder current (uA) | sim ladder | | 4.89 | 5.98 | 6.09 | 5.98 | 5.50 | 6.72 |
@@ -59,38 +59,40 @@ Every run finished, and every row was met at every crossing.
 
 ### Bench diode
 
-STOP is the worst of the 14 photons of sim stop, with photons at the other channel's quench and re-arm among them, and quench, avalanche and charge come from sim cycle (onset to D within 150 mV of vddh, onset to the avalanche below its latching current, the cathode's charge for one photon). The 1 kohm rows are the locked corners themselves.
+STOP is the worst of the 22 photons of sim stop, with photons at the other channel's quench and re-arm and just after the channel's own RST among them, and quench, avalanche and charge come from sim cycle (onset to D within 150 mV of vddh, onset to the avalanche below its latching current, the cathode's charge for one photon). The 1 kohm rows are the locked corners themselves.
 
 | Spreading resistance | STOP, tt / slow_cold / fast_hot (ns) | Quench (ns) | Avalanche (ns) | Cathode charge (pC) |
 |---|---|---|---|---|
-| 0.5 kohm | 2.05 / 2.40 / 1.78 | 1.12 / 1.11 / 1.10 | 0.97 / 1.32 / 0.86 | 3.01 / 3.25 / 2.90 |
-| 1 kohm | 2.32 / 2.70 / 2.02 | 1.54 / 1.60 / 1.47 | 1.36 / 1.69 / 1.22 | 2.48 / 2.67 / 2.37 |
-| 2 kohm | 2.82 / 3.26 / 2.46 | 2.20 / 2.34 / 2.07 | 1.98 / 2.28 / 1.80 | 2.06 / 2.21 / 1.96 |
-| 3 kohm | 3.30 / 3.79 / 2.88 | 2.79 / 3.00 / 2.61 | 2.52 / 2.83 / 2.31 | 1.87 / 2.00 / 1.76 |
+| 0.5 kohm | 2.06 / 2.41 / 1.78 | 1.13 / 1.12 / 1.10 | 0.98 / 1.32 / 0.86 | 3.05 / 3.27 / 2.93 |
+| 1 kohm | 2.33 / 2.71 / 2.02 | 1.55 / 1.61 / 1.48 | 1.37 / 1.70 / 1.23 | 2.51 / 2.69 / 2.41 |
+| 2 kohm | 2.83 / 3.27 / 2.46 | 2.21 / 2.35 / 2.09 | 1.98 / 2.29 / 1.82 | 2.09 / 2.22 / 1.98 |
+| 3 kohm | 3.30 / 3.81 / 2.88 | 2.80 / 3.01 / 2.62 | 2.53 / 2.84 / 2.33 | 1.90 / 2.02 / 1.79 |
 
-After this run the cycle bench takes its idle current from the end of its record rather than the 25 ns before the photon (doc/design_notes.md); that moves the cathode charge by less than 0.01 pC and the HV charge, which this table does not give, by about 1.2 pC. The re-arm does not move with the diode (2.87, 3.38 and 2.67 ns at tt, slow_cold and fast_hot at every resistance). The latching current at tt hardly matters: from 50 to 200 uA the avalanche ends at 1.38 to 1.32 ns and the quench and charge move by 2 ps and 3 fC, because the active quench now ends the avalanche.
+The re-arm does not move with the diode (2.85, 3.39 and 2.64 ns at tt, slow_cold and fast_hot at every resistance). The latching current at tt hardly matters: from 50 to 200 uA the avalanche ends at 1.39 to 1.33 ns and the quench and charge move by 2 ps and 2 fC, because the active quench now ends the avalanche.
 
 ### HV stress
 
-The kit's SG13G2 HV MOS model cards give 3.3 V as the maximum drain-source voltage and 3.0 V for |Vgs|, |Vgd| and |Vds| in their safe-operating-area check (switched off by default). All figures are from sim hv_stress on the extracted channel, whose devices carry the extraction's numbers (the table in build/crossings/table.md names each by its extracted index and nets). A device's peak is the largest magnitude over the 100 ns record, over the pixel's 142 HV devices (70 a channel, the 20 um and 40 um devices counted by finger, and two in the bias block).
+The kit's SG13G2 HV MOS model cards give 3.3 V as the maximum drain-source voltage and 3.0 V for |Vgs|, |Vgd| and |Vds| in their safe-operating-area check (switched off by default). All figures are from sim hv_stress on the extracted channel, whose devices carry the extraction's numbers (the table in build/crossings/table.md names each by its extracted index and nets). A device's peak is the largest magnitude over the 100 ns record, over the pixel's 150 HV devices (74 a channel, the 20 um, 32 um and 40 um devices counted by finger, and two in the bias block).
 
 | Corner | vddh (V) | Peak Vgs, Vgd, Vds (V) | Pad, lowest and highest (V) | Quench shifter output, lowest (V) |
 |---|---|---|---|---|
-| ss_hot_low | 3.0 | 3.24, 3.16, 3.24 | -0.021, 3.037 | -0.042 |
-| ff_hot_low | 3.0 | 3.31, 3.22, 3.31 | -0.027, 3.041 | -0.047 |
-| ss_cold_fastpassives | 3.0 | 3.19, 3.13, 3.19 | -0.024, 3.038 | -0.036 |
-| ff_hot_slowpassives | 3.6 | 4.03, 3.93, 4.03 | -0.035, 3.652 | -0.056 |
-| tt_res_wcs, tt_res_bcs, tt | 3.3 | 3.64, 3.54, 3.64 | -0.030, 3.345 | -0.043 |
-| slow_cold | 3.0 | 3.19, 3.12, 3.19 | -0.024, 3.038 | -0.038 |
-| fast_hot | 3.6 | 4.03, 3.93, 4.03 | -0.035, 3.652 | -0.056 |
+| ss_hot_low | 3.0 | 3.25, 3.12, 3.25 | -0.016, 3.037 | -0.044 |
+| ff_hot_low | 3.0 | 3.32, 3.15, 3.32 | -0.018, 3.041 | -0.049 |
+| ss_cold_fastpassives | 3.0 | 3.21, 3.11, 3.21 | -0.018, 3.038 | -0.039 |
+| ff_hot_slowpassives | 3.6 | 4.04, 3.84, 4.04 | -0.026, 3.651 | -0.060 |
+| tt_res_wcs | 3.3 | 3.64, 3.45, 3.64 | -0.020, 3.344 | -0.046 |
+| tt_res_bcs | 3.3 | 3.64, 3.45, 3.64 | -0.023, 3.344 | -0.046 |
+| tt | 3.3 | 3.66, 3.46, 3.66 | -0.022, 3.345 | -0.045 |
+| slow_cold | 3.0 | 3.20, 3.12, 3.20 | -0.014, 3.038 | -0.041 |
+| fast_hot | 3.6 | 4.04, 3.84, 4.04 | -0.025, 3.651 | -0.060 |
 
-At fast_hot 134 of the 142 devices exceed 3.3 V, and at tt 134 exceed 3.0 V, because every device that blocks vddh sees it. The worst are the shifters' latch PMOS (4.03 V): the side of each latch that the 20 um pull-down driven from in_d releases (quench_n, reset) still falls to -0.34 to -0.43 V at fast_hot as that pull-down's gate falls, and the driver's second reset stage (3.94 V), whose gate is on reset. The pad stays within 52 mV of vddh and 35 mV of vss.
+At fast_hot 142 of the 150 devices exceed 3.3 V, and at tt 142 exceed 3.0 V, because every device that blocks vddh sees it. The worst is the quench shifter's latch PMOS (4.04 V): the side of the latch that the 20 um pull-down driven from in_d releases (quench_n) still falls below vss at fast_hot as that pull-down's gate falls. The reset shifter's latch PMOS on the same side (reset) and the driver's second reset stage, whose gate is on reset, see 3.89 V. The pad stays within 51 mV of vddh and 26 mV of vss.
 
 ## Power-up without vdd
 
 `make powerup` runs `signoff run bench/powerup.toml` (outside CI): the whole pixel on its schematics with vdd at 0 and the bias reference off, vddh ramped from 0 over 1 ms and then held for 100 us, at fast_hot (ff, 3.6 V, 85 C) and ss_hot_low (ss, 3.0 V, 85 C) with 30 fixed-seed mismatch samples each. Its rows hold every sample to: each shifter split towards quench on and reset off by the time vddh passes 1 V, both pads within 150 mV of vddh after the ramp, the vddh current after the ramp at most 20 uA, and its peak during the ramp at most 500 uA. The CI start-up row runs the same case with a 1 us ramp on the extracted pixel at the locked corners. bench/powerup.toml carries xtrtol 7 as well; its deck holds no XSPICE device, so the setting leaves it as it was.
 
-Every sample of both corners met every row (SIGNOFF PASS, 25 min 56 s of wall time with two runs at a time, beside the crossings run above).
+Every sample of both corners met every row (SIGNOFF PASS, 25 min 56 s of wall time with two runs at a time). This run was made before the release device was added and was not repeated with it: the shifters and their loads are unchanged, and the release device's gate is held at 0 V by its core inverter while vdd is absent.
 
 | Figure | fast_hot, 30 samples | ss_hot_low, 30 samples |
 |---|---|---|
@@ -110,10 +112,10 @@ At 0.3 V of vddh the latches still decide by leakage and mismatch, and most go t
 
 ## Reading
 
-- **The STOP row holds up to about 1.5 kohm at every corner.** It holds from 0.5 to 2 kohm at tt and fast_hot and from 0.5 to 1 kohm at slow_cold (3.26 ns at 2 kohm there), and 3 kohm misses at tt and slow_cold. The trigger speeds the quench but not STOP, because s falls once the pad passes about 1 V and the trigger only acts above about 1.2 V, so the STOP delay is still the spreading resistance's time to lift the pad plus the comparator's response.
-- **The quench goals hold from 0.5 to about 1.5 kohm.** Onset to D within 150 mV of vddh misses its 1.8 ns goal at tt from 2 kohm (2.20 ns) and its 2.3 ns goal at slow_cold from 2 kohm (2.34 ns), because the pad reaches the trigger's trip later. The charge goals miss at 0.5 kohm (3.01 pC at tt against 2.8, 3.25 pC at slow_cold against 3.2), because the stronger avalanche delivers more before the quench.
-- **The slowest re-arm is 4.13 ns at ss_hot_low.** The reset device now turns on through the reset shifter's slow rising output, which the driver's second reset stage takes so that the device lets go about 1 ns sooner after RST.
-- **The gate-fall margin is 3.5 ns or more,** well above the 1 ns that the quench logic needs, because a photon during RST now draws STOP 2.0 to 3.2 ns after RST falls.
+- **The STOP row holds up to about 1.5 kohm at every corner.** It holds from 0.5 to 2 kohm at tt and fast_hot and from 0.5 to 1 kohm at slow_cold (3.27 ns at 2 kohm there), and 3 kohm misses at tt and slow_cold. The trigger speeds the quench but not STOP, because s falls once the pad passes about 1 V and the trigger only acts above about 1.2 V, so the STOP delay is still the spreading resistance's time to lift the pad plus the comparator's response.
+- **The quench goals hold from 0.5 to about 1.5 kohm.** Onset to D within 150 mV of vddh misses its 1.8 ns goal at tt from 2 kohm (2.21 ns) and its 2.3 ns goal at slow_cold from 2 kohm (2.35 ns), because the pad reaches the trigger's trip later. The charge goals miss at 0.5 kohm (3.05 pC at tt against 2.8, 3.27 pC at slow_cold against 3.2), because the stronger avalanche delivers more before the quench.
+- **The slowest re-arm is 4.12 ns at ss_hot_low.** The reset device now turns on through the reset shifter's slow rising output, which the driver's second reset stage takes so that the device lets go about 1 ns sooner after RST.
+- **The gate-fall margin is 3.8 ns or more,** well above the 1 ns that the quench logic needs, because a photon during RST now draws STOP 1.8 to 2.8 ns after RST falls, the release device letting the reset device go sooner.
 - **The nominal trip sits 21 to 25 mV below vth.** This is the comparator's hysteresis on a falling s, not an offset. The offset row judges the spread over mismatch samples.
 - **The ladder holds vth at two thirds of vdd** at both resistor extremes, 360 to 440 mV below vdd, and draws 4.89 to 6.72 uA.
 

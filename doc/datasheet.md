@@ -24,7 +24,7 @@ The pixel has two light ranges. In the weak range both channels are armed and ea
    stop_a, stop_b, strong_range, holdoff[3:0], rst_n
 ```
 
-Each channel contains an sg13_hv quench-and-reset driver on D with a direct quench trigger from the pad, an sg13_hv cascode sense stage, a continuous-time NMOS-input comparator with a gain stage and hysteresis, the quench logic, and two cross-coupled level shifters for the quench and reset commands. The bias mirror and the threshold ladder are shared by both channels.
+Each channel contains an sg13_hv quench-and-reset driver on D with a direct quench trigger from the pad and a core-driven release of the reset device, an sg13_hv cascode sense stage, a continuous-time NMOS-input comparator with a gain stage and hysteresis, the quench logic, and two cross-coupled level shifters for the quench and reset commands. The bias mirror and the threshold ladder are shared by both channels.
 
 ## Pins
 
@@ -85,9 +85,9 @@ Typical is the tt figure. Minimum and maximum are the extremes over the three co
 
 | Parameter | Min | Typ | Max | Unit | Specification limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Avalanche onset to STOP, worst of 14 photons | 2.02 (fast_hot) | 2.32 | 2.70 (slow_cold) | ns | at most 3 | extracted | signoff run, channel run |
-| RST to re-armed (D within 150 mV of 0 V and the comparator's output low, held 5 ns) | 2.67 (fast_hot) | 2.87 | 3.38 (slow_cold) | ns | at most 10 | extracted | signoff run |
-| Photon 0.5 ns after RST falls, onset to STOP | 1.76 (fast_hot) | 2.08 | 2.62 (slow_cold) | ns | | extracted | signoff run |
+| Avalanche onset to STOP, worst of 22 photons | 2.02 (fast_hot) | 2.33 | 2.70 (slow_cold) | ns | at most 3 | extracted | signoff run, channel run |
+| RST to re-armed (D within 150 mV of 0 V and the comparator's output low, held 5 ns) | 2.64 (fast_hot) | 2.85 | 3.39 (slow_cold) | ns | at most 10 | extracted | signoff run |
+| Photon 0.5 ns after RST falls, onset to STOP | 1.76 (fast_hot) | 2.06 | 2.51 (slow_cold) | ns | | extracted | signoff run |
 | Quench, onset to D within 150 mV of vddh | 1.47 (fast_hot) | 1.54 | 1.60 (slow_cold) | ns | project row: at most 2.3 | extracted | signoff run, make quench |
 | Avalanche length, onset to a current below 100 uA | 1.22 (fast_hot) | 1.36 | 1.69 (slow_cold) | ns | | extracted, bench diode | make quench |
 | Quench trigger's trip voltage on the pad | 1.21 (fast_hot) | 1.23 | 1.25 (slow_cold) | V | | extracted | make quench |
@@ -99,17 +99,17 @@ Typical is the tt figure. Minimum and maximum are the extremes over the three co
 | Comparator threshold offset sigma, 30 fixed-seed samples at tt, 1.08 V, -20 C | | 7.31 | | mV | at most 12 | comparator schematic | signoff run |
 | Detection and re-arm in 30 fixed-seed mismatch samples at tt, 1.08 V, -20 C, worst figure of merit | 2.09 | | | | at least 1 | extracted | signoff run |
 | Level shifter delay at slow_cold, rising and falling | | | 1.03 and 0.22 | ns | | level shifter schematic | make offrow |
-| Driver alone at slow_cold, RST to D within 150 mV of 0 V, and q to D within 150 mV of vddh | | | 2.49 and 2.52 | ns | | driver and level shifter schematics | make offrow |
+| Driver alone at slow_cold, RST to D within 150 mV of 0 V, and q to D within 150 mV of vddh | | | 2.57 and 2.52 | ns | | driver and level shifter schematics | make offrow |
 
 The noise figures are estimates from .noise, as the Comparator noise section explains. The sim noise runs were made once at each corner in the work tree before the quench trigger was added. Since then the comparator and the ladder are unchanged, and the bias block gained only a MIM capacitor on vcas, which feeds the sense stage's cascodes and not the comparator that the noise bench drives from s; the runs are not part of a sign-off run. The make quench and make offrow figures are printed by CI but judged by no row.
 
-We also ran each block's shortest bench at six crossings of process, supply, temperature and passives outside the locked corners. The worst avalanche to STOP there is 2.86 ns on the extracted channel, and the driver's quench with no avalanche takes 3.06 ns on the driver schematic, both at ss, 1.08 V and 85 C (crossings).
+We also ran each block's shortest bench at six crossings of process, supply, temperature and passives outside the locked corners. The worst avalanche to STOP there is 2.87 ns on the extracted channel, and the driver's quench with no avalanche takes 3.06 ns on the driver schematic, both at ss, 1.08 V and 85 C (crossings).
 
 Both channels are armed and detect a photon after the supplies ramp in either order and the sequencer leaves reset, and after vddh ramps over 1 us with vdd at 0, at all three corners (signoff run, extracted). No photon was missed and no extra STOP was seen over a run of weak, strong and weak light with light across both range changes, at any corner (signoff run, extracted, sequencer co-simulated).
 
 ## Quench trigger
 
-Each driver quenches the diode by itself as soon as the pad rises. The trigger, an HV NMOS with its gate on the pad (6 um), pulls the gate of the driver's first HV stage low once the pad passes its trip voltage, so the 40 um quench PMOS turns on through two HV stages without waiting for the comparator, the quench logic and the shifter. The comparator's path then holds the quench through q and the quench shifter, as before. Two series HV NMOS disable the trigger: one gated by reset_n, off from RST's rise, and one gated by settled, which a 0.3 um by 4 um PMOS charges into a MIM capacitor after RST falls, so the trigger never fights the reset device or the ringing after the re-arm. A photon in that window, like a photon during RST, is quenched through the comparator, and every row holds for it.
+Each driver quenches the diode by itself as soon as the pad rises. The trigger, an HV NMOS with its gate on the pad (6 um), pulls the gate of the driver's first HV stage low once the pad passes its trip voltage, so the 40 um quench PMOS turns on through two HV stages without waiting for the comparator, the quench logic and the shifter. The comparator's path then holds the quench through q and the quench shifter, as before. Two series HV NMOS disable the trigger: one gated by reset_n, off from RST's rise, and one gated by settled, which a 0.3 um by 4 um PMOS charges into a MIM capacitor after RST falls, so the trigger never fights the reset device or the ringing after the re-arm. When RST falls, a release device (a 32 um HV NMOS on the reset device's gate, driven by a core inverter of RST in the quench logic) lets the reset device go without waiting for the reset shifter and the driver's HV stages: its gate falls through half of vddh 0.37 ns after RST falls at the pin at ss, 1.08 V, 85 C, against 0.77 ns through the shifter alone (scratch runs of the extracted netlist). A photon in that window, like a photon during RST, is quenched through the comparator, and every row holds for it.
 
 | Parameter | tt | slow_cold | fast_hot | Goal | Run |
 |---|---|---|---|---|---|
@@ -122,19 +122,19 @@ Every goal is met. Before the trigger, D reached vddh 3.8 to 4.5 ns after onset 
 
 ### Bench diode range
 
-The bench diode's 1 kohm spreading resistance and 100 uA latching current are the bench's assumptions, not the specification's, and the STOP delay depends on the first. The STOP row holds from 0.5 kohm to about 1.5 kohm at every corner: at 2 kohm it gives 2.82, 3.26 and 2.46 ns at tt, slow_cold and fast_hot, and at 3 kohm 3.30, 3.79 and 2.88 ns (crossings). The quench goals hold from 0.5 to about 1.5 kohm, except the charge goals at 0.5 kohm (3.01 pC at tt, 3.25 pC at slow_cold), where the stronger avalanche delivers more before the quench. The latching current from 50 to 200 uA moves the avalanche's end by 60 ps at tt. A diode with more than about 1.5 kohm of series resistance needs the STOP row checked again.
+The bench diode's 1 kohm spreading resistance and 100 uA latching current are the bench's assumptions, not the specification's, and the STOP delay depends on the first. The STOP row holds from 0.5 kohm to about 1.5 kohm at every corner: at 2 kohm it gives 2.83, 3.27 and 2.46 ns at tt, slow_cold and fast_hot, and at 3 kohm 3.30, 3.81 and 2.88 ns (crossings). The quench goals hold from 0.5 to about 1.5 kohm, except the charge goals at 0.5 kohm (3.05 pC at tt, 3.27 pC at slow_cold), where the stronger avalanche delivers more before the quench. The latching current from 50 to 200 uA moves the avalanche's end by 60 ps at tt. A diode with more than about 1.5 kohm of series resistance needs the STOP row checked again.
 
 ### HV stress
 
-vddh reaches 3.6 V at fast_hot, and every HV device that blocks vddh sees it. The kit's SG13G2 HV MOS model cards give 3.3 V as the maximum drain-source voltage and 3.0 V for |Vgs|, |Vgd| and |Vds| in their safe-operating-area check. The peaks over the pixel's 142 HV devices are these (crossings, sim hv_stress on the extracted channel):
+vddh reaches 3.6 V at fast_hot, and every HV device that blocks vddh sees it. The kit's SG13G2 HV MOS model cards give 3.3 V as the maximum drain-source voltage and 3.0 V for |Vgs|, |Vgd| and |Vds| in their safe-operating-area check. The peaks over the pixel's 150 HV devices are these (crossings, sim hv_stress on the extracted channel):
 
 | Corner | vddh (V) | Peak Vgs, Vgd, Vds (V) | Pad, lowest and highest (V) | Quench shifter output, lowest (V) |
 |---|---|---|---|---|
-| tt | 3.3 | 3.64, 3.54, 3.64 | -0.030, 3.345 | -0.043 |
-| slow_cold | 3.0 | 3.19, 3.12, 3.19 | -0.024, 3.038 | -0.038 |
-| fast_hot | 3.6 | 4.03, 3.93, 4.03 | -0.035, 3.652 | -0.056 |
+| tt | 3.3 | 3.66, 3.46, 3.66 | -0.022, 3.345 | -0.045 |
+| slow_cold | 3.0 | 3.20, 3.12, 3.20 | -0.014, 3.038 | -0.041 |
+| fast_hot | 3.6 | 4.04, 3.84, 4.04 | -0.025, 3.651 | -0.060 |
 
-So the pixel stresses its HV devices beyond the kit's stated figures: at fast_hot 134 of the 142 devices exceed 3.3 V, and at tt 134 exceed 3.0 V. This is a stress of the specification's 3.6 V supply, not a margin, and no lifetime check was run. The worst is 4.03 V across the level shifters' latch PMOS, whose released side still dips 0.34 to 0.43 V below vss at fast_hot, then 3.94 V across the driver's second reset stage. The quench command itself, the quench shifter's output, dipped to -0.36 V before and now stays within 56 mV of vss.
+So the pixel stresses its HV devices beyond the kit's stated figures: at fast_hot 142 of the 150 devices exceed 3.3 V, and at tt 142 exceed 3.0 V. This is a stress of the specification's 3.6 V supply, not a margin, and no lifetime check was run. The worst is 4.04 V across the quench shifter's latch PMOS, whose released side still dips below vss at fast_hot, then 3.89 V across the reset shifter's latch PMOS and the driver's second reset stage. The quench command itself, the quench shifter's output, dipped to -0.36 V before and now stays within 60 mV of vss.
 
 ### Power-up without vdd
 
@@ -199,7 +199,7 @@ The dead time from onset to re-armed spans 10.9 to 14.7 ns at tt over four place
 
 ### Photons during RST
 
-RST never waits on STOP. A photon that lands during RST avalanches into the reset device, is quenched when RST falls and raises a fresh STOP, which the sequencer treats as a new detection. The quench trigger is disabled from RST's rise until about 8 to 10 ns after RST falls, so such a photon, and one just after RST, is quenched through the comparator. A photon 0.5 ns after RST falls draws STOP 2.08 ns after its onset at tt, 2.62 ns at slow_cold and 1.76 ns at fast_hot (signoff run, rearm).
+RST never waits on STOP. A photon that lands during RST avalanches into the reset device, is quenched when RST falls and raises a fresh STOP, which the sequencer treats as a new detection. The quench trigger is disabled from RST's rise until about 8 to 10 ns after RST falls, so such a photon, and one just after RST, is quenched through the comparator. The stop bench places four photons on each channel 0.02 to 0.35 ns after its own RST falls at the pin, and the worst of them draws STOP 2.16 ns after its onset at tt, 2.71 ns at slow_cold and 1.83 ns at fast_hot (signoff run, stop), and 2.85 ns at ss, 1.08 V, 85 C (crossings). A photon 0.5 ns after RST falls draws STOP 2.06 ns after its onset at tt, 2.51 ns at slow_cold and 1.76 ns at fast_hot (signoff run, rearm).
 
 ### Reset and range changes
 
@@ -238,7 +238,7 @@ The sequencer's figure is the flow's static estimate, not a simulated current. T
 
 ![One photon on channel A in the weak range, extracted channel at tt](cycle.png)
 
-The picture shows one photon on channel A at 50 ns and the hold-off RST at 120 ns in the weak range, with channel B armed and dark (sim cycle at tt, bench/cycle.spice, made by make plots and plotted by doc/plots/cycle.gp). The avalanche lifts D toward the cathode and s falls. 0.84 ns after the onset the pad passes the trigger's 1.23 V, the kink in D, and the driver takes D to within 150 mV of vddh 1.54 ns after the onset, before STOP rises about 2.1 ns after it. During RST the reset device pulls D to 0 V and the sense node is precharged, so STOP falls about 0.3 ns after RST rises and D settles 2.87 ns after it.
+The picture shows one photon on channel A at 50 ns and the hold-off RST at 120 ns in the weak range, with channel B armed and dark (sim cycle at tt, bench/cycle.spice, made by make plots and plotted by doc/plots/cycle.gp). The avalanche lifts D toward the cathode and s falls. 0.84 ns after the onset the pad passes the trigger's 1.23 V, the kink in D, and the driver takes D to within 150 mV of vddh 1.55 ns after the onset, before STOP rises about 2.1 ns after it. During RST the reset device pulls D to 0 V and the sense node is precharged, so STOP falls about 0.3 ns after RST rises and D settles 2.85 ns after it.
 
 Each charge is the current of its source integrated from 1 ns before the onset to 40 ns after RST rises, less the idle current of the last 25 ns of the record, 45 ns after the re-arm. The cathode figure is the charge carried by the avalanche itself, because the displacement current of the diode capacitance cancels over the cycle. The HV figure holds the pull of D up to vddh, the switching of the driver and level shifters, the keeper current during the hold-off, and the recharge of the trigger enable's MIM after the re-arm.
 
@@ -258,7 +258,7 @@ The band reaches 1 GHz because the comparator resolves a falling s in about a na
 
 | Item | Figure | Run |
 |---|---|---|
-| Drawn channel area | 3230 um2 (33.2 um by 97.3 um) | channel run |
+| Drawn channel area | 3404 um2 (33.2 um by 102.6 um) | channel run |
 | DRC errors in the kit's KLayout deck | 0 | channel run |
 | LVS | match | channel run |
 

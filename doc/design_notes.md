@@ -108,7 +108,7 @@ Figures that moved with these bench changes (the circuit did not change), each m
 - **The first guarded drawing failed LVS for the wrong reason under the layout fault.** The via columns of the pad devices were sized from the quench PMOS's height, so on the half-width reset device of the planted fault they reached the ring and shorted pad to vss. Fix: each device's columns are sized from its own height, and the fault now fails only on the reset device's width.
 - **The longer enable PMOS widened the channel.** XM20's 4 um length made the driver's HV PMOS row 28.0 um wide against 26.3 um, and that row sets the guard ring. Fix: the row was reordered so that every NMOS partner wider than its PMOS sits beside one with room to spare.
 - **DRC on the guarded drawing.** NW.e1 (an n-well ring drawn with zero width), M1.d and M2.d (gate contacts and one-column via stacks under the minimum area), Cnt.b (end contacts of abutting ring PCells; the side PCells stop short and drawn active closes each corner) and M1.b (a notch between the keeper's source strap and a via column). The ring spacings follow the kit deck's latch-up rules LU.a to LU.d1 and NW.c1 to NW.f1.
-- **The STOP row does not hold to 2 kohm at slow_cold.** The goal was the STOP row up to a 2 kohm spreading resistance at every corner. The best figure is 3.26 ns at slow_cold with 2 kohm, the worst of 14 photons, against 2.82 ns at tt and 2.46 ns at fast_hot (make crossings), so the row holds to about 1.5 kohm at every corner. The trigger speeds the quench but not STOP: s falls once the pad passes about 1 V, before the trigger trips at about 1.2 V, so the STOP delay remains the time the avalanche takes to lift the pad through the spreading resistance plus the comparator's response at 12 uA. Only a faster comparator, which the analog current budget leaves little room for, or a lower sense threshold, which would cut the margin against the pad's ringing, would move it. Not changed.
+- **The STOP row does not hold to 2 kohm at slow_cold.** The goal was the STOP row up to a 2 kohm spreading resistance at every corner. The best figure is 3.27 ns at slow_cold with 2 kohm, the worst of 22 photons, against 2.83 ns at tt and 2.46 ns at fast_hot (make crossings), so the row holds to about 1.5 kohm at every corner. The trigger speeds the quench but not STOP: s falls once the pad passes about 1 V, before the trigger trips at about 1.2 V, so the STOP delay remains the time the avalanche takes to lift the pad through the spreading resistance plus the comparator's response at 12 uA. Only a faster comparator, which the analog current budget leaves little room for, or a lower sense threshold, which would cut the margin against the pad's ringing, would move it. Not changed.
 - **The reset device now turns on later.** The driver's second reset stage takes the reset shifter's reset, whose rising edge comes through the 0.3 um latch PMOS, so the reset device turns on about 1 ns later after RST and the re-arm is 2.87 ns at tt and 3.38 ns at slow_cold, against 1.82 and 2.13 ns before the trigger. In exchange it lets go 0.35 to 0.53 ns after RST falls, against 1.3 to 1.5 ns (scratch runs of the schematic cycle bench), so a photon 0.5 ns after RST draws STOP 2.62 ns after its onset at slow_cold, where it took more than 5 ns and pixel_modes at slow_cold missed 16 photons (sim rearm and sim pixel_modes slow_cold, extracted). Both ends could be fast only with a stronger latch in the shifters, whose pull-downs must stay ten times the latch PMOS.
 - **The latch sides that in_d releases still dip below vss.** quench_n and reset fall to -0.34 to -0.43 V at fast_hot as the gate of their 20 um pull-down falls, which puts 4.03 V across the latch PMOS (make crossings, hv_stress). A slow fall of in_d, as in_slow for the other side, would remove it but would slow reset's rise, which now turns the reset device on. Left open, and stated in the datasheet's HV stress.
 - **The second photons of the dead-time bench stopped firing.** Each of its second photons came 9 ns after the first, which on the earlier channel put half of them inside the in-window RST on a diode the reset device had already pulled down. With the reset device turning on about 1 ns later, every one of them arrived before D left vddh, and the bench diode, which fires only with more than 0.1 V of excess bias, did nothing: 32 of 40 photons gave a dead time at tt (sim deadtime tt), and the bench no longer covered a photon during RST. Fix: the second photon now comes about 1 ns before the first photon's RST falls, 14.5 ns or 12 ns after the first by clock phase (bench/deadtime.spice says why), and all 40 photons give a dead time at tt and at slow_cold, worst 14.67 and 15.26 ns (sim deadtime tt and slow_cold).
@@ -116,3 +116,4 @@ Figures that moved with these bench changes (the circuit did not change), each m
 - **The cycle bench took its idle current while the trigger enable was still charging.** The charge of one cycle subtracts each supply's idle current, which the bench averaged over the 25 ns before the photon. After the first RST falls at 20 ns, the enable's MIM charges from vddh through the long PMOS, and vddh's current there falls from 35 to 14 uA, against 12.1 uA once the pixel has settled (make plots' cycle run at tt). The 22.8 uA average took about 1.2 pC too much from each cycle's HV charge (3.58 pC at tt). Fix: the idle level is taken over the last 25 ns of the record, 45 ns after the re-arm, and the HV charge of one cycle is 4.78, 3.80 and 5.74 pC at tt, slow_cold and fast_hot; the cathode charge moves by less than 0.01 pC (make quench).
 - **seq_bench expected an in-window RST of exactly 5 ns.** With the tt parameters refreshed after the xtrtol change (make model-params), the model's clock had rising and falling offsets 3.6 ps apart (0.1114 and 0.1150 ns, against 0.1182 and 0.1187 ns before), and 14 of 398 checks failed on RSTs of 4.996 and 5.004 ns against a 2 ps window. The half-cycle RST runs from one clock edge to the other, so its length takes in the clock's duty offset, which the bench ignored. Fix: the expected length adds or subtracts the offset by the edge that starts the RST, within the same 2 ps. seq_bench then gives 0 failures with both parameter sets, and the planted holdoff_load_one_low fault still gives 32 (sim seq_bench on a patched copy).
 - **The planted reference_diode_width fault passed the model row.** With xtrtol 7 the fault's run of the model bench gave 2.31%, 2.49% and 1.91% at tt, slow_cold and fast_hot, within the 5% limit, so signoff reported it uncaught (fresh-clone CI run of d6b0f86). The fault slows the comparators, and the model, whose parameters come from the same faulty circuit, follows: the strong dead time moves from 13.07 to 16.62 ns on the transistors and 17.01 ns in the model at tt, and detect_strong from 94.82% to 93.48%. The landed pixel was caught only at slow_cold, at 36.0% with 4 unmatched onsets, where the slowed comparator is still high when a 5 ns in-window RST ends and STOP rises again with no photon; at tt and fast_hot it gave 2.51% and 1.99% (sim model on a patched copy of the landed tree). That runaway sits within a fraction of a nanosecond of the RST's end, and the truncation tolerance tips it: the same record at slow_cold gives 35.99% with xtrtol 1 and 2.49% with xtrtol 7 (sim model slow_cold on a patched copy of this tree), while the dead-time deck at slow_cold still runs away with xtrtol 7 (176 ns, sim deadtime slow_cold on the patched copy). Fix: the fault aims at the stop_delay row, which it misses by a wide margin at two corners (4.31 ns at slow_cold and 3.56 ns at tt against 3 ns, sim stop on the patched copy), so no numerical setting decides the catch. The fault still moves the model's figures, as above, and the stop bench is also far shorter than three model runs.
+- **A photon in the first 0.3 ns after RST was still held by the reset device.** No bench placed a photon there: the stop bench kept every photon 30 ns or more after its RST, and the rearm bench's photon comes 0.5 ns after. With four photons on each channel 0.02 to 0.35 ns after its own RST falls at the pixel pin, the stop bench gave 3.11 ns at ss, 1.08 V, 85 C against the 3 ns row, for the photon 0.02 ns after the fall (sim stop on bench/crossings.toml at ss_hot_low), and 2.96 ns at slow_cold. The release passed the logic's rst_n inverter, the reset shifter's two core inverters and its 20 um pull-down driven at 1.08 V, and the driver's two HV inverters, so gate_n fell 0.8 ns after RST fell at the pin, and until then the reset device sank the avalanche and held D near 0 V. Scratch runs of the extracted netlist with hand-edited widths (probe deck at ss_hot_low) show what sizing alone can do. Wider core inverters in the logic and the shifter cut the release to 0.62 ns and gave 3.00 ns. Adding a stronger first HV inverter (XM9 doubled, XM10 halved) gave 2.95 ns, but it loads reset, whose rise through the 0.3 um latch PMOS turns the reset device on, and delayed that by 0.48 ns, which the re-arm and the strong dead time follow. Fix: a release device XM22 in the driver (HV NMOS, 32 um) pulls gate_n down from a core inverter of RST in the quench logic (XM25, XM26), one inverter after RST falls, and overpowers XM11 until gate_r2 rises. It is off for the whole RST, so only its drain load reaches the turn-on, and the drawing won that back by moving reset's vertical 1 um from reset_n's and no longer running the two on neighbouring lanes (6.3 fF between them down to 3.0 fF). The stop bench now gives 2.85 ns for the photon 0.02 ns after RST and 2.87 ns worst at ss_hot_low, 2.70 ns at slow_cold, and the re-arm is 2.85, 3.39 and 2.64 ns at tt, slow_cold and fast_hot against 2.87, 3.38 and 2.67 ns (sim stop and sim rearm on the drawn channel). The strong range's detection moved from 94.82, 94.50 and 94.95% to 94.82, 94.49 and 94.95% (sim model), and the STOP delay with a 2 kohm diode at slow_cold stays at 3.26 ns on the photons the bench had, while a photon just after RST gives 3.27 ns (sim stop at slow_cold_spread_2k).
