@@ -21,7 +21,7 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 65.9 to 75.5 | 65.6 to 75.1 | 65.7 to 75.2 | extracted channel, sequencer co-simulated |
 | RST to re-armed: D within 150 mV of 0 V and the comparator low, held 5 ns (ns) | at most 10 | 2.87 | 3.38 | 2.67 | extracted channel |
 | Photon 0.5 ns after RST falls, onset to STOP (ns) | | 2.08 | 2.62 | 1.76 | extracted channel |
-| Dead time, strong range, worst of 10 photons (ns) | at most 20 | 14.71 | 15.30 | 14.44 | extracted channel, sequencer co-simulated |
+| Dead time, strong range, worst of 10 photons after the pre-arm (ns) | at most 20 | 14.71 | 15.30 | 14.44 | extracted channel, sequencer co-simulated |
 | Missed and extra photons, weak, strong and weak again | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | extracted channel |
 | Both channels armed and detecting after start-up, either supply order, and after vddh ramps with vdd at 0 | armed | armed | armed | armed | extracted channel |
 | Peak vddh current while vddh ramps over 1 us with vdd at 0 (uA) | at most 1000 (bench bound) | 437 | 600 | 633 | extracted channel |
@@ -58,7 +58,7 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
 | Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run` (commit 0295154), which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 13 min 32 s of wall time and 65.2 CPU-minutes on 8 cores, within the 30 minutes and the 180 CPU-minutes that let it land on a 2-core machine too; its CPU table gives 60.8 of those minutes to 111 simulations, the largest pixel_modes (18.0 at three corners), pixel_weak (8.4) and the model bench (7.6). The run before it, with the same figures and the fault reference_diode_width still on the model row, took 22 min 6 s and 96.4 CPU-minutes (doc/design_notes.md, CI time). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers four phases of the 5 ns sampling interval at two places in each of four windows and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. The stop delay is the worst of 7 photons a channel, among them photons on one channel at the other's quench and at its re-arm. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run` (commit 0295154), which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 13 min 32 s of wall time and 65.2 CPU-minutes on 8 cores, within the 30 minutes and the 180 CPU-minutes that let it land on a 2-core machine too; its CPU table gives 60.8 of those minutes to 111 simulations, the largest pixel_modes (18.0 at three corners), pixel_weak (8.4) and the model bench (7.6). The run before it, with the same figures and the fault reference_diode_width still on the model row, took 22 min 6 s and 96.4 CPU-minutes (doc/design_notes.md, CI time). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers four phases of the 5 ns sampling interval at two places in each of four windows and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. These ten photons land after the pre-arm. A photon in the first 5 ns of a window is held by the pre-arm until it falls, so its dead time is longer, and these figures do not cover it. The stop delay is the worst of 7 photons a channel, among them photons on one channel at the other's quench and at its re-arm. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 The strong range's stretch figure of 95% is missed at every corner. The reset device turns on about 1 ns later than in the pixel before the quench trigger, because the driver's second reset stage takes the reset shifter's slower output, and the longer re-arm moves the mean strong dead time from 11.6 to 12.9 ns to 12.6 to 14.2 ns (doc/design_notes.md). The required 90% holds with more than 4 points to spare.
 

@@ -31,7 +31,7 @@ Each channel contains an sg13_hv quench-and-reset driver on D with a direct quen
 | Pixel pin | Direction | Domain | Function |
 |---|---|---|---|
 | pad_a, pad_b | inout | 0 to vddh | diode nodes, bonded to the APD anodes |
-| stop_a, stop_b | out | core | high from detection until RST, low while the gate is low |
+| stop_a, stop_b | out | core | high from detection until RST, low while the gate is low. The STOP figures are taken with the pixel's 5 fF route estimate and one inverter (PMOS 1 um, NMOS 0.5 um, both 0.13 um long) as the load, and more load lengthens STOP |
 | rst_a, rst_b | in | core | re-arm pulse, active high |
 | gate_a, gate_b | in | core | low holds the channel quenched |
 | ibias | in | core | reference current, 2 uA into the pixel |
@@ -195,7 +195,7 @@ The gates alternate over a period of 20 cycles (200 ns).
 
 The pre-arm lasts 15 ns, and the gate is already high when it falls. STOP is sampled on both clock edges, so the re-arm follows STOP by more than 5 ns and at most 10 ns, which leaves the quench at least half a cycle. A re-arm that would rise on or after the falling edge of the channel's gate is dropped, and the channel waits for its pre-arm. A channel whose gate is low is held quenched, its STOP is held low, and the sequencer ignores it.
 
-The dead time from onset to re-armed spans 10.9 to 14.7 ns at tt over four placements in the 5 ns sampling interval, two in each window of four, and, in every other window, a second photon about 1 ns before the in-window RST falls. The worst of the 10 photons gives 14.7 ns at tt, 15.3 ns at slow_cold and 14.4 ns at fast_hot, against the specification's 20 ns (signoff run, extracted channel with the sequencer co-simulated).
+The dead time from onset to re-armed spans 10.9 to 14.7 ns at tt over four placements in the 5 ns sampling interval, two in each window of four, and, in every other window, a second photon about 1 ns before the in-window RST falls. The worst of the 10 photons gives 14.7 ns at tt, 15.3 ns at slow_cold and 14.4 ns at fast_hot, against the specification's 20 ns (signoff run, extracted channel with the sequencer co-simulated). These ten photons land after the pre-arm. A photon in the first 5 ns of a window is held by the pre-arm until it falls, so its dead time is longer, and these figures do not cover it.
 
 ### Photons during RST
 
