@@ -34,7 +34,7 @@ xgate_b logic gate_b logic 0 apagate_bench_buffer
 * 280, 360, 440 and 520 fire the channel that is then reset.
 * The last four on each channel start 0.21, 0.26, 0.36 and 0.46 ns after the source edge of a
 * 10 ns RST on the same channel, from 550 ns on B and 570 ns on A. The bench buffer passes RST to
-* the pixel pin 0.12 to 0.19 ns after that edge, so the avalanche starts 0.02 to 0.35 ns after RST
+* the pixel pin 0.13 to 0.21 ns after that edge, so the avalanche starts 0.02 to 0.35 ns after RST
 * falls at the pin, while the reset device is still letting go.
 vphoton_a photon_a 0 pwl(0 0 50n 0 50.02n 1 50.22n 1 50.24n 0
 + 140n 0 140.02n 1 140.22n 1 140.24n 0 211.5n 0 211.52n 1 211.72n 1 211.74n 0

@@ -17,48 +17,48 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Avalanche to STOP, worst of 14 photons (ns) | at most 3 | 2.32 | 2.70 | 2.02 | extracted channel |
+| Avalanche to STOP, worst of 22 photons (ns) | at most 3 | 2.33 | 2.70 | 2.02 | extracted channel |
 | Hold-off, STOP to RST, weak range (ns) | 60 to 80 | 65.9 to 75.5 | 65.6 to 75.1 | 65.7 to 75.2 | extracted channel, sequencer co-simulated |
-| RST to re-armed: D within 150 mV of 0 V and the comparator low, held 5 ns (ns) | at most 10 | 2.87 | 3.38 | 2.67 | extracted channel |
-| Photon 0.5 ns after RST falls, onset to STOP (ns) | | 2.08 | 2.62 | 1.76 | extracted channel |
-| Dead time, strong range, worst of 10 photons after the pre-arm (ns) | at most 20 | 14.71 | 15.30 | 14.44 | extracted channel, sequencer co-simulated |
+| RST to re-armed: D within 150 mV of 0 V and the comparator low, held 5 ns (ns) | at most 10 | 2.85 | 3.39 | 2.64 | extracted channel |
+| Photon 0.5 ns after RST falls, onset to STOP (ns) | | 2.06 | 2.51 | 1.76 | extracted channel |
+| Dead time, strong range, worst of 10 photons after the pre-arm (ns) | at most 20 | 14.70 | 15.34 | 14.42 | extracted channel, sequencer co-simulated |
 | Missed and extra photons, weak, strong and weak again | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | extracted channel |
 | Both channels armed and detecting after start-up, either supply order, and after vddh ramps with vdd at 0 | armed | armed | armed | armed | extracted channel |
-| Peak vddh current while vddh ramps over 1 us with vdd at 0 (uA) | at most 1000 (bench bound) | 437 | 600 | 633 | extracted channel |
-| vddh current after that ramp, vdd still at 0 (uA) | at most 20 (bench bound) | 0.006 | 0.005 | 0.010 | extracted channel |
-| Quench: onset to D within 150 mV of vddh, through the trigger (ns) | at most 2.3 (project row) | 1.54 | 1.60 | 1.47 | extracted channel |
-| Charge of one avalanche from the cathode (pC) | at most 3.2 (project row) | 2.48 | 2.66 | 2.37 | extracted channel |
+| Peak vddh current while vddh ramps over 1 us with vdd at 0 (uA) | at most 1000 (bench bound) | 673 | 651 | 621 | extracted channel |
+| vddh current after that ramp, vdd still at 0 (uA) | at most 20 (bench bound) | 0.017 | 0.012 | 0.021 | extracted channel |
+| Quench: onset to D within 150 mV of vddh, through the trigger (ns) | at most 2.3 (project row) | 1.55 | 1.61 | 1.48 | extracted channel |
+| Charge of one avalanche from the cathode (pC) | at most 3.2 (project row) | 2.49 | 2.67 | 2.39 | extracted channel |
 | Comparator tail Vds at the trip point (mV) | | 363 | 221 | 509 | extracted channel |
 | Smallest bias branch against its nominal current | 0.5 to 2 | 1.00 | 0.76 | 1.00 | schematic bias block |
-| Model against transistors, error of the mean dead time, larger of the two ranges (%) | at most 5 | 1.95 | 0.03 | 2.11 | model and extracted channel, sequencer RTL |
-| Mean dead time, strong range, transistors and model (ns) | | 13.07 and 13.32 | 14.17 and 14.16 | 12.56 and 12.82 | same runs |
-| Mean dead time, weak range, transistors and model (ns) | | 75.33 and 75.32 | 75.91 and 75.91 | 75.07 and 75.07 | same runs |
+| Model against transistors, error of the mean dead time, larger of the two ranges (%) | at most 5 | 1.93 | 0.06 | 2.06 | model and extracted channel, sequencer RTL |
+| Mean dead time, strong range, transistors and model (ns) | | 13.06 and 13.32 | 14.19 and 14.18 | 12.54 and 12.80 | same runs |
+| Mean dead time, weak range, transistors and model (ns) | | 75.33 and 75.32 | 75.93 and 75.94 | 75.05 and 75.05 | same runs |
 | Detection, weak range at 1 Mcps Poisson (%) | at least 90 | 99.69 | 99.68 | 99.69 | model, 12,000 photons |
-| Detection, strong range at 5 Mcps Poisson (%) | at least 90, stretch 95 | 94.82 | 94.50 | 94.95 | model, 12,000 photons |
+| Detection, strong range at 5 Mcps Poisson (%) | at least 90, stretch 95 | 94.82 | 94.49 | 94.95 | model, 12,000 photons |
 
 | Row | Limit | Result | Condition and run |
 |---|---|---|---|
-| Comparator threshold offset sigma (mV) | at most 12 | 7.31 | comparator leaf schematic, tt, 1.08 V, -20 C, 30 fixed-seed samples, signoff run |
-| Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.09 | extracted channel, tt, 1.08 V, -20 C, 30 samples, signoff run |
-| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 54.94 | extracted channel, tt, 20 us Poisson, 24 photons, signoff run |
+| Comparator threshold offset sigma (mV) | at most 12 | 7.35 | comparator leaf schematic, tt, 1.08 V, -20 C, 30 fixed-seed samples, signoff run |
+| Every mismatch sample detects and re-arms (worst figure of merit, 1 or more passes) | at least 1 | 2.07 | extracted channel, tt, 1.08 V, -20 C, 30 samples, signoff run |
+| Average analog current, weak range at 1 Mcps (uA) | at most 60 | 55.05 | extracted channel, tt, 20 us Poisson, 24 photons, signoff run |
 | Missed and extra photons, weak range at 1 Mcps | 0 and 0 | 0 and 0 | same run |
-| HV current, same run (uA, reported only) | | 17.78 | same run |
-| Quench trigger's trip voltage on the pad (V) | | 1.23, 1.25, 1.21 | tt, slow_cold, fast_hot, extracted channel, make quench |
+| HV current, same run (uA, reported only) | | 18.02 | same run |
+| Quench trigger's trip voltage on the pad (V) | | 1.23, 1.26, 1.21 | tt, slow_cold, fast_hot, extracted channel, make quench |
 | Level shifter delay, rising and falling (ns) | | 1.03 and 0.22 | slow_cold, leaf schematics, make offrow |
-| Driver alone, RST to diode within 150 mV, and q to D within 150 mV of vddh (ns) | | 2.49 and 2.52 | slow_cold, leaf schematics, make offrow |
+| Driver alone, RST to diode within 150 mV, and q to D within 150 mV of vddh (ns) | | 2.57 and 2.52 | slow_cold, leaf schematics, make offrow |
 | Drawn channel: DRC errors, LVS | 0, match | 0, match | channel run |
-| Drawn channel: avalanche to STOP, worst of 14 photons (ns) | at most 3 | 2.32, 2.70, 2.02 | tt, slow_cold, fast_hot, channel run |
-| Drawn channel area (um2) | | 3230 (33.2 by 97.3 um) | channel run |
-| Worst avalanche to STOP over the six crossings (ns) | at most 3 | 2.86 | ss, 1.08 V, 85 C, crossings |
+| Drawn channel: avalanche to STOP, worst of 22 photons (ns) | at most 3 | 2.33, 2.70, 2.02 | tt, slow_cold, fast_hot, channel run |
+| Drawn channel area (um2) | | 3404 (33.2 by 102.6 um) | channel run |
+| Worst avalanche to STOP over the six crossings (ns) | at most 3 | 2.87 | ss, 1.08 V, 85 C, crossings |
 | Driver quench with no avalanche, worst crossing (ns) | within the 5 ns that the strong range leaves | 3.06 | ss, 1.08 V, 85 C, driver leaf schematic, crossings |
-| Range of the bench diode's spreading resistance over which the STOP row holds at every corner (kohm) | | 0.5 to about 1.5 (misses at 2 kohm at slow_cold, 3.26 ns) | crossings |
-| Peak HV device voltage, any of Vgs, Vgd, Vds (V) | kit model card: 3.3 Vds, 3.0 in its safe-operating-area check | 3.64, 3.19, 4.03 | tt, slow_cold, fast_hot, extracted channel, crossings |
-| Shifters set quench on and reset off by 1 V of a 1 ms vddh ramp with vdd at 0 | every sample | 30 of 30 and 30 of 30 | fast_hot and ss_hot_low, 30 mismatch samples each, schematics, powerup |
+| Range of the bench diode's spreading resistance over which the STOP row holds at every corner (kohm) | | 0.5 to about 1.5 (misses at 2 kohm at slow_cold, 3.27 ns) | crossings |
+| Peak HV device voltage, any of Vgs, Vgd, Vds (V) | kit model card: 3.3 Vds, 3.0 in its safe-operating-area check | 3.66, 3.20, 4.04 | tt, slow_cold, fast_hot, extracted channel, crossings |
+| Shifters set quench on and reset off by 1 V of a 1 ms vddh ramp with vdd at 0 | every sample | 30 of 30 and 30 of 30 | fast_hot and ss_hot_low, 30 mismatch samples each, schematics, powerup before the release device |
 | Sequencer bench around the pixel model, failures | 0 | 0 of 398 checks | RTL and model with the tt parameters, signoff run |
 | Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
 | Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run` (commit 0295154), which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 13 min 32 s of wall time and 65.2 CPU-minutes on 8 cores, within the 30 minutes and the 180 CPU-minutes that let it land on a 2-core machine too; its CPU table gives 60.8 of those minutes to 111 simulations, the largest pixel_modes (18.0 at three corners), pixel_weak (8.4) and the model bench (7.6). The run before it, with the same figures and the fault reference_diode_width still on the model row, took 22 min 6 s and 96.4 CPU-minutes (doc/design_notes.md, CI time). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers four phases of the 5 ns sampling interval at two places in each of four windows and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. These ten photons land after the pre-arm. A photon in the first 5 ns of a window is held by the pre-arm until it falls, so its dead time is longer, and these figures do not cover it. The stop delay is the worst of 7 photons a channel, among them photons on one channel at the other's quench and at its re-arm. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run` (commit 2a6c0c0), which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 38 min 1 s of wall time and 175.8 CPU-minutes on 8 cores, over the 30-minute aim and just within the 180 CPU-minutes (signoff/pending); its CPU table gives 165.7 of those minutes to 111 simulations, the largest pixel_modes (46.6 at three corners), pixel_weak (23.5) and the model bench (20.8). The same benches ran two to three times faster in the CI runs before this change, and the difference is the machine, not the circuit: on the tree before the release device the deadtime deck at tt now takes 102.5 s of CPU alone against 78 s then, with the same 12,465 time points, and the release device itself costs no CPU (85.0 s alone for the same deck, doc/design_notes.md, CI time). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers four phases of the 5 ns sampling interval at two places in each of four windows and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. These ten photons land after the pre-arm. A photon in the first 5 ns of a window is held by the pre-arm until it falls, so its dead time is longer, and these figures do not cover it. The stop delay is the worst of 11 photons a channel, among them photons on one channel at the other's quench and at its re-arm, and four that start their avalanche 0.02 to 0.35 ns after the channel's own RST falls at the pixel pin. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 The strong range's stretch figure of 95% is missed at every corner. The reset device turns on about 1 ns later than in the pixel before the quench trigger, because the driver's second reset stage takes the reset shifter's slower output, and the longer re-arm moves the mean strong dead time from 11.6 to 12.9 ns to 12.6 to 14.2 ns (doc/design_notes.md). The required 90% holds with more than 4 points to spare.
 
@@ -92,7 +92,7 @@ The quench trigger at tt, slow_cold and fast_hot, from the cycle bench on the ex
 
 The drawn channel, written to build/layout/apagate_channel.gds by one KLayout script (`make layout`, run with $PYTHON_EXE), and its picture in doc/apagate_channel_layout.png, made from that GDS by `$PYTHON_EXE layout/render.py`.
 
-The corner crossings, the bench diode sweep (spreading resistance 0.5 to 3 kohm at the three corners, latching current 50 to 200 uA at tt) and the HV stress runs, outside CI (83 runs, 16 min 53 s of wall time with `CROSSING_JOBS=6` on a shared machine, three at a time by default, or one a core on fewer cores), with their table in build/crossings/table.md and the notes in doc/corners.md:
+The corner crossings, the bench diode sweep (spreading resistance 0.5 to 3 kohm at the three corners, latching current 50 to 200 uA at tt) and the HV stress runs, outside CI (83 runs, 16 min 19 s of wall time with `CROSSING_JOBS=5` on a shared machine, three at a time by default, or one a core on fewer cores), with their table in build/crossings/table.md and the notes in doc/corners.md:
 
     make crossings
 

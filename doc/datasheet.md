@@ -88,16 +88,16 @@ Typical is the tt figure. Minimum and maximum are the extremes over the three co
 | Avalanche onset to STOP, worst of 22 photons | 2.02 (fast_hot) | 2.33 | 2.70 (slow_cold) | ns | at most 3 | extracted | signoff run, channel run |
 | RST to re-armed (D within 150 mV of 0 V and the comparator's output low, held 5 ns) | 2.64 (fast_hot) | 2.85 | 3.39 (slow_cold) | ns | at most 10 | extracted | signoff run |
 | Photon 0.5 ns after RST falls, onset to STOP | 1.76 (fast_hot) | 2.06 | 2.51 (slow_cold) | ns | | extracted | signoff run |
-| Quench, onset to D within 150 mV of vddh | 1.47 (fast_hot) | 1.54 | 1.60 (slow_cold) | ns | project row: at most 2.3 | extracted | signoff run, make quench |
-| Avalanche length, onset to a current below 100 uA | 1.22 (fast_hot) | 1.36 | 1.69 (slow_cold) | ns | | extracted, bench diode | make quench |
-| Quench trigger's trip voltage on the pad | 1.21 (fast_hot) | 1.23 | 1.25 (slow_cold) | V | | extracted | make quench |
-| Charge from vddh per cycle, onset to 40 ns after the re-arm's RST | 3.80 (slow_cold) | 4.78 | 5.74 (fast_hot) | pC | | extracted | make quench |
-| Charge from the APD cathode per avalanche | 2.38 (fast_hot) | 2.49 | 2.67 (slow_cold) | pC | project row: at most 3.2 (its quench bench gives 2.37 to 2.66, signoff run) | extracted, bench diode | make quench |
+| Quench, onset to D within 150 mV of vddh | 1.48 (fast_hot) | 1.55 | 1.61 (slow_cold) | ns | project row: at most 2.3 | extracted | signoff run, make quench |
+| Avalanche length, onset to a current below 100 uA | 1.23 (fast_hot) | 1.37 | 1.70 (slow_cold) | ns | | extracted, bench diode | make quench |
+| Quench trigger's trip voltage on the pad | 1.21 (fast_hot) | 1.23 | 1.26 (slow_cold) | V | | extracted | make quench |
+| Charge from vddh per cycle, onset to 40 ns after the re-arm's RST | 4.01 (slow_cold) | 4.98 | 5.93 (fast_hot) | pC | | extracted | make quench |
+| Charge from the APD cathode per avalanche | 2.40 (fast_hot) | 2.51 | 2.69 (slow_cold) | pC | project row: at most 3.2 (its quench bench gives 2.38 to 2.67, signoff run) | extracted, bench diode | make quench |
 | Comparator falling trip below vth | 19.95 (slow_cold) | 20.65 | 23.05 (fast_hot) | mV | | comparator, bias and ladder schematics | sim noise |
 | Comparator input-referred noise, 1 kHz to 1 GHz | 0.75 (slow_cold) | 0.89 | 1.06 (fast_hot) | mV rms | | comparator, bias and ladder schematics | sim noise |
 | Comparator input-referred noise density at 100 MHz | 19.8 (slow_cold) | 23.3 | 27.6 (fast_hot) | nV/√Hz | | comparator, bias and ladder schematics | sim noise |
-| Comparator threshold offset sigma, 30 fixed-seed samples at tt, 1.08 V, -20 C | | 7.31 | | mV | at most 12 | comparator schematic | signoff run |
-| Detection and re-arm in 30 fixed-seed mismatch samples at tt, 1.08 V, -20 C, worst figure of merit | 2.09 | | | | at least 1 | extracted | signoff run |
+| Comparator threshold offset sigma, 30 fixed-seed samples at tt, 1.08 V, -20 C | | 7.35 | | mV | at most 12 | comparator schematic | signoff run |
+| Detection and re-arm in 30 fixed-seed mismatch samples at tt, 1.08 V, -20 C, worst figure of merit | 2.07 | | | | at least 1 | extracted | signoff run |
 | Level shifter delay at slow_cold, rising and falling | | | 1.03 and 0.22 | ns | | level shifter schematic | make offrow |
 | Driver alone at slow_cold, RST to D within 150 mV of 0 V, and q to D within 150 mV of vddh | | | 2.57 and 2.52 | ns | | driver and level shifter schematics | make offrow |
 
@@ -113,10 +113,10 @@ Each driver quenches the diode by itself as soon as the pad rises. The trigger, 
 
 | Parameter | tt | slow_cold | fast_hot | Goal | Run |
 |---|---|---|---|---|---|
-| Onset to D within 150 mV of vddh | 1.54 | 1.60 | 1.47 | ns: at most 1.8 at tt and 2.3 at slow_cold | make quench |
-| Onset to the avalanche below 100 uA | 1.36 | 1.69 | 1.22 | ns: the same | make quench |
-| Charge from the cathode per avalanche | 2.49 | 2.67 | 2.38 | pC: at most 2.8 at tt and 3.2 at slow_cold | make quench |
-| Trip voltage on the pad | 1.23 | 1.25 | 1.21 | V | make quench |
+| Onset to D within 150 mV of vddh | 1.55 | 1.61 | 1.48 | ns: at most 1.8 at tt and 2.3 at slow_cold | make quench |
+| Onset to the avalanche below 100 uA | 1.37 | 1.70 | 1.23 | ns: the same | make quench |
+| Charge from the cathode per avalanche | 2.51 | 2.69 | 2.40 | pC: at most 2.8 at tt and 3.2 at slow_cold | make quench |
+| Trip voltage on the pad | 1.23 | 1.26 | 1.21 | V | make quench |
 
 Every goal is met. Before the trigger, D reached vddh 3.8 to 4.5 ns after onset and the cathode gave 4.1 to 4.4 pC, after the bench avalanche had ended by itself. The project's rows quench_time (at most 2.3 ns) and quench_charge (at most 3.2 pC) hold the slow_cold goals at every corner, so a dead trigger fails CI; the planted fault trigger_enable_phase, the enable taken from the wrong phase of the reset chain, is caught by quench_time.
 
@@ -138,7 +138,7 @@ So the pixel stresses its HV devices beyond the kit's stated figures: at fast_ho
 
 ### Power-up without vdd
 
-While vdd is absent each level shifter's no-supply detector pulls its output to the safe side, so the quench is on and the reset device off whatever vddh does, and the supplies may come up in either order. The start-up row ramps vddh over 1 us with vdd at 0 at each corner: both pads stay within 150 mV of vddh, the vddh current peaks at 437, 600 and 633 uA at tt, slow_cold and fast_hot during the ramp and is 4.6 to 10.0 nA after it (signoff run). `make powerup` ramps vddh over 1 ms at fast_hot and at ss, 3.0 V, 85 C with 30 mismatch samples each: every sample is set right by the time vddh passes 1 V, and the vddh current is 0.7 to 4.4 nA after the ramp and at most 11.3 uA during it (powerup, doc/corners.md). At 0.3 V of vddh most latches still lean the wrong way (23 of 30 samples at fast_hot and 30 of 30 at the other corner), and the no-supply pull-down sets every one by 1 V. Ramps from 1 us to 1 ms were simulated; a faster vddh ramp was not.
+While vdd is absent each level shifter's no-supply detector pulls its output to the safe side, so the quench is on and the reset device off whatever vddh does, and the supplies may come up in either order. The start-up row ramps vddh over 1 us with vdd at 0 at each corner: both pads stay within 150 mV of vddh, the vddh current peaks at 673, 651 and 621 uA at tt, slow_cold and fast_hot during the ramp and is 12 to 21 nA after it (signoff run). `make powerup` ramps vddh over 1 ms at fast_hot and at ss, 3.0 V, 85 C with 30 mismatch samples each: every sample is set right by the time vddh passes 1 V, and the vddh current is 0.7 to 4.4 nA after the ramp and at most 11.3 uA during it (powerup, run before the release device was added, doc/corners.md). At 0.3 V of vddh most latches still lean the wrong way (23 of 30 samples at fast_hot and 30 of 30 at the other corner), and the no-supply pull-down sets every one by 1 V. Ramps from 1 us to 1 ms were simulated; a faster vddh ramp was not.
 
 ## Detection
 
@@ -147,13 +147,13 @@ The detection ratio is taken on the real-number model of the pixel (doc/model.md
 | Parameter | tt | slow_cold | fast_hot | Unit | Specification limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | Detection, weak range at 1 Mcps | 99.69 (99.58 to 99.78) | 99.68 (99.57 to 99.77) | 99.69 (99.58 to 99.78) | % | at least 90 | model | signoff run |
-| Detection, strong range at 5 Mcps | 94.82 (94.41 to 95.20) | 94.50 (94.08 to 94.89) | 94.95 (94.54 to 95.33) | % | at least 90, stretch 95 | model | signoff run |
-| Mean dead time, strong range, transistors | 13.07 | 14.17 | 12.56 | ns | | extracted, sequencer co-simulated | signoff run |
-| Mean dead time, strong range, model | 13.32 | 14.16 | 12.82 | ns | | model | signoff run |
-| Mean dead time, weak range, transistors and model | 75.33, 75.32 | 75.91, 75.91 | 75.07, 75.07 | ns | | extracted and model | signoff run |
-| Model against transistors, larger error of the two means | 1.95 | 0.03 | 2.11 | % | at most 5 | model and extracted | signoff run |
+| Detection, strong range at 5 Mcps | 94.82 (94.41 to 95.20) | 94.49 (94.07 to 94.89) | 94.95 (94.54 to 95.33) | % | at least 90, stretch 95 | model | signoff run |
+| Mean dead time, strong range, transistors | 13.06 | 14.19 | 12.54 | ns | | extracted, sequencer co-simulated | signoff run |
+| Mean dead time, strong range, model | 13.32 | 14.18 | 12.80 | ns | | model | signoff run |
+| Mean dead time, weak range, transistors and model | 75.33, 75.32 | 75.93, 75.94 | 75.05, 75.05 | ns | | extracted and model | signoff run |
+| Model against transistors, larger error of the two means | 1.93 | 0.06 | 2.06 | % | at most 5 | model and extracted | signoff run |
 
-The 95% Wilson interval is given in brackets. The model error of 1.95% at tt and 2.11% at fast_hot is one photon of the strong record, on B at 203.0 ns, whose STOP lands within about 20 ps of a sampling edge and is sampled one edge later in the model than on the transistors (doc/design_notes.md). The stretch figure of 95% in the strong range is missed at every corner, by 0.05 to 0.50 points. The reset device turns on about 1 ns later than in the pixel before the quench trigger, which lengthens the mean strong dead time by about 1 ns; before the trigger the figures were 95.14, 94.85 and 95.26%. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
+The 95% Wilson interval is given in brackets. The model error of 1.93% at tt and 2.06% at fast_hot is one photon of the strong record, on B at 203.0 ns, whose STOP lands within about 20 ps of a sampling edge and is sampled one edge later in the model than on the transistors (doc/design_notes.md). The stretch figure of 95% in the strong range is missed at every corner, by 0.05 to 0.51 points. The reset device turns on about 1 ns later than in the pixel before the quench trigger, which lengthens the mean strong dead time by about 1 ns; before the trigger the figures were 95.14, 94.85 and 95.26%. In the weak range a photon is lost only while both channels are dead, so the ratio stays near 99.7%.
 
 ![Detection ratio against photon rate on the model, both ranges, three corners](detection.png)
 
@@ -227,12 +227,12 @@ The power figures are the stock flow's static estimate with its default activiti
 
 | Supply | Figure | Limit | Condition | Netlist | Run |
 |---|---|---|---|---|---|
-| vdd, analog average per pixel | 54.94 uA | at most 60 uA | tt, weak range, 20 us of 1 Mcps Poisson light (24 photons) | extracted | signoff run |
-| vddh, average | 17.78 uA | reported, not bound | same run | extracted | signoff run |
+| vdd, analog average per pixel | 55.05 uA | at most 60 uA | tt, weak range, 20 us of 1 Mcps Poisson light (24 photons) | extracted | signoff run |
+| vddh, average | 18.02 uA | reported, not bound | same run | extracted | signoff run |
 | vddh, idle | 12.1 uA (tt), 10.5 uA (slow_cold), 13.0 uA (fast_hot) | reported, not bound | pixel armed and dark, weak range | extracted | make quench |
 | Sequencer | 0.35 to 0.54 mW, estimate | reported, not bound | stock flow's report_power at the slow and fast Liberty corners, default activity | routed netlist | make flow |
 
-The sequencer's figure is the flow's static estimate, not a simulated current. The idle HV current is the four level shifters' no-supply detectors, about 3 uA each at tt with vdd up (a scratch operating point of one quench and one reset shifter, 6.0 uA for the two); the pixel before them drew below 0.01 uA idle. The HV average agrees with the idle current and the charge of one cycle, since 12.1 uA and 24 photons of 4.78 pC in 20 us give 17.8 uA. At other light levels the HV current rises by about 4.8 uA per Mcps at tt, 3.8 uA per Mcps at slow_cold and 5.7 uA per Mcps at fast_hot (make quench). The APD bias supply delivers the cathode charge, 2.4 to 2.7 uA per Mcps on each channel.
+The sequencer's figure is the flow's static estimate, not a simulated current. The idle HV current is the four level shifters' no-supply detectors, about 3 uA each at tt with vdd up (a scratch operating point of one quench and one reset shifter, 6.0 uA for the two); the pixel before them drew below 0.01 uA idle. The HV average agrees with the idle current and the charge of one cycle, since 12.1 uA and 24 photons of 4.98 pC in 20 us give 18.0 uA. At other light levels the HV current rises by about 5.0 uA per Mcps at tt, 4.0 uA per Mcps at slow_cold and 5.9 uA per Mcps at fast_hot (make quench). The APD bias supply delivers the cathode charge, 2.4 to 2.7 uA per Mcps on each channel.
 
 ## One quench and re-arm cycle
 
