@@ -92,7 +92,7 @@ At fast_hot 142 of the 150 devices exceed 3.3 V, and at tt 142 exceed 3.0 V, bec
 
 `make powerup` runs `signoff run bench/powerup.toml` (outside CI): the whole pixel on its schematics with vdd at 0 and the bias reference off, vddh ramped from 0 over 1 ms and then held for 100 us, at fast_hot (ff, 3.6 V, 85 C) and ss_hot_low (ss, 3.0 V, 85 C) with 30 fixed-seed mismatch samples each. Its rows hold every sample to: each shifter split towards quench on and reset off by the time vddh passes 1 V, both pads within 150 mV of vddh after the ramp, the vddh current after the ramp at most 20 uA, and its peak during the ramp at most 500 uA. The CI start-up row runs the same case with a 1 us ramp on the extracted pixel at the locked corners. bench/powerup.toml carries xtrtol 7 as well; its deck holds no XSPICE device, so the setting leaves it as it was.
 
-Every sample of both corners met every row (SIGNOFF PASS, 25 min 56 s of wall time with two runs at a time). This run was made before the release device was added and was not repeated with it: the shifters and their loads are unchanged, and the release device's gate is held at 0 V by its core inverter while vdd is absent.
+Every sample of both corners met every row (SIGNOFF PASS, 25 min 56 s of wall time with two runs at a time). This run was made before the release device was added and was not repeated with it: the shifters and their loads are unchanged. While vdd is absent the release device's gate has no driver, and in the start-up deck's 1 us vddh ramp at tt it rose to at most 0.16 V, below that device's threshold (a scratch copy of sim startup tt that saves the node).
 
 | Figure | fast_hot, 30 samples | ss_hot_low, 30 samples |
 |---|---|---|
