@@ -58,7 +58,7 @@ The channel is drawn (doc/apagate_channel_layout.png), and every row of the pixe
 | Sequencer outputs unknown after reset | 0 | 0 | RTL in Icarus, signoff run |
 | Sequencer after the stock flow: route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.891, 0.111 | routed netlist, worst of slow and fast with a 5% derate, signoff run |
 
-The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run` (commit 2a6c0c0), which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 38 min 1 s of wall time and 175.8 CPU-minutes on 8 cores, over the 30-minute aim and just within the 180 CPU-minutes; its CPU table gives 165.7 of those minutes to 111 simulations, the largest pixel_modes (46.6 at three corners), pixel_weak (23.5) and the model bench (20.8). A second fresh-clone run, of b7d7b04 (documents only since 2a6c0c0), gave the same figures line by line in 27 min 54 s and 130.4 CPU-minutes, so the wall time now sits near the aim and moves with the machine's load. The same benches ran two to three times faster in the CI runs before this change, and the difference is the machine, not the circuit: on the tree before the release device the deadtime deck at tt now takes 102.5 s of CPU alone against 78 s then, with the same 12,465 time points, and the release device itself costs no CPU (85.0 s alone for the same deck, doc/design_notes.md, CI time). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers four phases of the 5 ns sampling interval at two places in each of four windows and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. These ten photons land after the pre-arm. A photon in the first 5 ns of a window is held by the pre-arm until it falls, so its dead time is longer, and these figures do not cover it. The stop delay is the worst of 11 photons a channel, among them photons on one channel at the other's quench and at its re-arm, and four that start their avalanche 0.02 to 0.35 ns after the channel's own RST falls at the pixel pin. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
+The first table and the figures marked "signoff run", "make quench" and "make offrow" come from one fresh-clone run of `bash .ci/run` (commit 2a6c0c0), which ended SIGNOFF PASS for both configurations: all 20 rows and the two quench rows met, the stretch row printed as missed, every planted fault caught. It took 38 min 1 s of wall time and 175.8 CPU-minutes on 8 cores, over the 30-minute aim and just within the 180 CPU-minutes; its CPU table gives 165.7 of those minutes to 111 simulations, the largest pixel_modes (46.6 at three corners), pixel_weak (23.5) and the model bench (20.8). A second fresh-clone run, of b7d7b04 (documents only since 2a6c0c0), gave the same figures line by line in 27 min 54 s and 130.4 CPU-minutes, and a third, of a8313a2, in 30 min 35 s and 146.3 CPU-minutes, so the wall time sits at the aim and moves with the machine's load (signoff/pending). The same benches ran two to three times faster in the CI runs before this change, and the difference is the machine, not the circuit: on the tree before the release device the deadtime deck at tt now takes 102.5 s of CPU alone against 78 s then, with the same 12,465 time points, and the release device itself costs no CPU (85.0 s alone for the same deck, doc/design_notes.md, CI time). The hold-off figures span every photon of a sweep over the clock phase, on both channels, including one photon during RST. The dead time covers four phases of the 5 ns sampling interval at two places in each of four windows and, in every other window, a second photon about 1 ns before the in-window RST falls, which the reset device holds until RST falls. These ten photons land after the pre-arm. A photon in the first 5 ns of a window is held by the pre-arm until it falls, so its dead time is longer, and these figures do not cover it. The stop delay is the worst of 11 photons a channel, among them photons on one channel at the other's quench and at its re-arm, and four that start their avalanche 0.02 to 0.35 ns after the channel's own RST falls at the pixel pin. The start-up row fires a photon on each diode after the supplies ramp and requires STOP within 5 ns, a re-arm, and each of the six bias branches between half and twice its nominal current (the smallest ratio is shown); its second pixel ramps vddh over 1 us with vdd at 0 and must keep both pads within 150 mV of vddh and its vddh current within the bounds shown. The offset row stays on the comparator leaf because its bench drives s directly (doc/design_notes.md).
 
 The strong range's stretch figure of 95% is missed at every corner. The reset device turns on about 1 ns later than in the pixel before the quench trigger, because the driver's second reset stage takes the reset shifter's slower output, and the longer re-arm moves the mean strong dead time from 11.6 to 12.9 ns to 12.6 to 14.2 ns (doc/design_notes.md). The required 90% holds with more than 4 points to spare.
 

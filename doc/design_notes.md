@@ -51,7 +51,7 @@ Figures that moved with these bench changes (the circuit did not change), each m
 - Model agreement: dead_err_pct 0.006% at trtol 1 and 1.95% at trtol 7, with the strong record in two decks and in one (sim model tt), and 2.11% at fast_hot and 0.026% at slow_cold (sim model fast_hot and slow_cold, two decks). The 1.95% and 2.11% are one photon, B's at 203.0 ns, whose STOP lands within about 20 ps of a sampling edge and is sampled one edge later in the model (see the failures below); the limit is 5%.
 - Start-up, photon detection flags 1.0001 against 1.004 (sim startup tt), a measurement of the STOP level, and the bias branches within 0.4%.
 
-The fresh-clone run of 2a6c0c0, the pixel with the release device and the stop bench's photons just after RST, took 38 min 1 s of wall time and 175.8 CPU-minutes on 8 cores, with both configurations SIGNOFF PASS. Its CPU table gives 165.7 minutes to the same 111 simulations: pixel_modes 46.6, pixel_weak 23.5, the model bench 20.8, mc_channel 13.3, holdoff 9.8, stop 8.9 and its fault 7.8. The change is not the cause. The stop deck grew from 12,813 to 15,825 time points at tt, and every other deck kept or lost time points (deadtime at tt 10,844 against 12,465). Alone on this machine now, the tree before the change takes 102.5 s of CPU for the deadtime deck at tt (the same 12,465 points that took 78 s when the table above was made), 94.0 s for its stop deck (69 s then) and 98.6 s for startup at tt, while the tree with the change takes 85.0 s and 101.5 s for deadtime and startup (sim BENCH tt in each tree, one at a time). Inside CI the decks that hold the sequencer took a further 1.5 to 1.8 times their CPU alone, although eight copies of the rearm deck side by side took no more than one alone. The fresh-clone run of b7d7b04, with documents alone changed, gave the same values line by line in 27 min 54 s and 130.4 CPU-minutes (121.7 for the simulations, pixel_modes 34.2, pixel_weak 17.0), so both runs stay within the 180 CPU-minutes, and the 30-minute aim on 8 cores holds only while the machine is lightly loaded. The one-deck pixel_weak record sets most of the wall time.
+The fresh-clone run of 2a6c0c0, the pixel with the release device and the stop bench's photons just after RST, took 38 min 1 s of wall time and 175.8 CPU-minutes on 8 cores, with both configurations SIGNOFF PASS. Its CPU table gives 165.7 minutes to the same 111 simulations: pixel_modes 46.6, pixel_weak 23.5, the model bench 20.8, mc_channel 13.3, holdoff 9.8, stop 8.9 and its fault 7.8. The change is not the cause. The stop deck grew from 12,813 to 15,825 time points at tt, and every other deck kept or lost time points (deadtime at tt 10,844 against 12,465). Alone on this machine now, the tree before the change takes 102.5 s of CPU for the deadtime deck at tt (the same 12,465 points that took 78 s when the table above was made), 94.0 s for its stop deck (69 s then) and 98.6 s for startup at tt, while the tree with the change takes 85.0 s and 101.5 s for deadtime and startup (sim BENCH tt in each tree, one at a time). Inside CI the decks that hold the sequencer took a further 1.5 to 1.8 times their CPU alone, although eight copies of the rearm deck side by side took no more than one alone. The fresh-clone run of b7d7b04, with documents alone changed, gave the same values line by line in 27 min 54 s and 130.4 CPU-minutes (121.7 for the simulations, pixel_modes 34.2, pixel_weak 17.0), and a third, of a8313a2, the same values in 30 min 35 s and 146.3 CPU-minutes. Every run stays within the 180 CPU-minutes, and the 30-minute aim on 8 cores holds only while the machine is lightly loaded, so it stands in signoff/pending. The one-deck pixel_weak record sets most of the wall time.
 
 ## Departures from the plan
 
