@@ -18,7 +18,7 @@ xrst_n rst rst_source 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * the quench logic's.
 xrst_inv_p rst_n rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xrst_inv_n rst_n rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xrelease_p release rst vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xrelease_p release rst vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 m=1
 xrelease_n release rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * LEVEL SHIFTERS AND DRIVER

@@ -36,7 +36,7 @@ The configuration carries five rows so that signoff judges each crossing: stop_d
 
 ## Results
 
-Every figure below is from one `make crossings CROSSING_JOBS=5` run on the circuit and drawing with the release device, with the channel extracted (capacitance only) where a bench holds it (stop, rearm, gate_fall, ladder, startup, hv_stress, cycle) and the leaf schematics otherwise (level_shifter, driver, offset). The bias block and the ladder are schematics with their wire estimates. The run took 16 min 19 s of wall time on 8 cores shared with two model runs. Its six offset runs stopped because the offset deck still instantiated the quench logic without its release port; the deck was mended and those six runs were made again alone with the same make rules, and the table was collected again. "sim BENCH" is `signoff sim bench/crossings.toml BENCH --corner CORNER` with the corner of the column. Where a bench prints a figure for each channel or photon, the tables give the worst. signoff's words "met on the schematic" in build/crossings/table.md only mean that `signoff sim` is no sign-off.
+Every figure below is from one `make crossings CROSSING_JOBS=5` run on the circuit and drawing with the release device, with the channel extracted (capacitance only) where a bench holds it (stop, rearm, gate_fall, ladder, startup, hv_stress, cycle) and the leaf schematics otherwise (level_shifter, driver, offset). The bias block and the ladder are schematics with their wire estimates. The run took 16 min 19 s of wall time on 8 cores shared with two model runs. Its six offset runs stopped because the offset deck still instantiated the quench logic without its release port; the deck was mended and those six runs were made again alone with the same make rules, and the table was collected again. The driver and level shifter benches at the six crossings were run once more after their release inverter took the logic's three fingers (two before); only the driver's RST figure at ss_cold_fastpassives moved, from 2.575 to 2.574 ns. "sim BENCH" is `signoff sim bench/crossings.toml BENCH --corner CORNER` with the corner of the column. Where a bench prints a figure for each channel or photon, the tables give the worst. signoff's words "met on the schematic" in build/crossings/table.md only mean that `signoff sim` is no sign-off.
 
 Every run finished, and every row was met at every crossing.
 
@@ -47,7 +47,7 @@ Every run finished, and every row was met at every crossing.
 | RST to re-armed (ns) | sim rearm | at most 10 | 4.12 | 3.05 | 3.39 | 2.64 | 2.85 | 2.85 |
 | Level shifter delay, rising and falling (ns) | sim level_shifter | | 1.28, 0.23 | 0.98, 0.14 | 1.03, 0.22 | 0.91, 0.10 | 0.93, 0.13 | 0.93, 0.13 |
 | Driver, q to D within 150 mV of vddh (ns) | sim driver | at most 5 | 3.06 | 2.23 | 2.52 | 1.99 | 2.15 | 2.15 |
-| Driver, RST to D within 150 mV of 0 V (ns) | sim driver | | 3.14 | 2.39 | 2.58 | 2.10 | 2.23 | 2.23 |
+| Driver, RST to D within 150 mV of 0 V (ns) | sim driver | | 3.14 | 2.39 | 2.57 | 2.10 | 2.23 | 2.23 |
 | Gate-fall delay, gate to `late` (ns) | sim gate_fall | | 11.85 | 6.79 | 8.30 | 5.82 | 6.76 | 5.93 |
 | RST falling to STOP, photon during RST (ns) | sim gate_fall | | 2.72 | 1.96 | 2.77 | 1.77 | 2.15 | 2.14 |
 | Gate-fall margin (ns) | sim gate_fall | at least 1 | 9.13 | 4.82 | 5.54 | 4.05 | 4.61 | 3.79 |
